@@ -1,0 +1,85 @@
+.subckt sequencer_drive start vdd_logic vss high_on mid_sink_on mid_source_on low_on recharge
++ dead_time=2 high_low_width=14 mid_width=6
+
+* SETTINGS
+* One DC level a bit, so the settings stay subcircuit parameters.
+Vdead0 dead0 vss {floor(dead_time/1) - 2*floor(dead_time/2)}
+Vdead1 dead1 vss {floor(dead_time/2) - 2*floor(dead_time/4)}
+Vdead2 dead2 vss {floor(dead_time/4) - 2*floor(dead_time/8)}
+Vwide0 wide0 vss {floor(high_low_width/1) - 2*floor(high_low_width/2)}
+Vwide1 wide1 vss {floor(high_low_width/2) - 2*floor(high_low_width/4)}
+Vwide2 wide2 vss {floor(high_low_width/4) - 2*floor(high_low_width/8)}
+Vwide3 wide3 vss {floor(high_low_width/8) - 2*floor(high_low_width/16)}
+Vwide4 wide4 vss {floor(high_low_width/16) - 2*floor(high_low_width/32)}
+Vwide5 wide5 vss {floor(high_low_width/32) - 2*floor(high_low_width/64)}
+Vmid0 mid0 vss {floor(mid_width/1) - 2*floor(mid_width/2)}
+Vmid1 mid1 vss {floor(mid_width/2) - 2*floor(mid_width/4)}
+Vmid2 mid2 vss {floor(mid_width/4) - 2*floor(mid_width/8)}
+Vmid3 mid3 vss {floor(mid_width/8) - 2*floor(mid_width/16)}
+Vmid4 mid4 vss {floor(mid_width/16) - 2*floor(mid_width/32)}
+Vmid5 mid5 vss {floor(mid_width/32) - 2*floor(mid_width/64)}
+Asettings [vss dead2 dead1 dead0 wide5 wide4 wide3 wide2 wide1 wide0 mid5 mid4 mid3 mid2 mid1 mid0]
++ [abort_d dead2_d dead1_d dead0_d wide5_d wide4_d wide3_d wide2_d wide1_d wide0_d
++ mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d] setting_bridge
+.model setting_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+
+* RESET
+* d_cosim starts the sequencer with its inputs at 0 before any process runs,
+* so a reset that is low from the start is never seen. rst_n is therefore
+* high at the operating point, low from 10 ps and released at 1 ns, and
+* power_on holds recharge high until the release.
+Vreset reset_level vss pwl(0 1 10p 1 11p 0 1n 0 1.001n 1)
+Vpower_on power_on_level vss pwl(0 1 1n 1 1.001n 0)
+Areset [reset_level power_on_level start] [rst_n_d power_on_d start_d] input_bridge
+.model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
+
+* GATED CLOCK
+* A NAND ring with 2.5 ns of loop delay gives exactly 200 MHz while start or
+* busy is high, and stops with clock_ring high, so no clock events reach the
+* analog solver between bursts.
+Aclock_enable [start_d busy_d] clock_enable clock_or
+.model clock_or d_or rise_delay=1p fall_delay=1p
+Aclock_nand [clock_enable clock_loop] clock_ring clock_nand
+.model clock_nand d_nand rise_delay=1p fall_delay=1p
+Aclock_delay clock_ring clock_loop clock_delay
+.model clock_delay d_buffer rise_delay=2.499n fall_delay=2.499n
+
+Aclock_dac [clock_ring] [clock_drive] output_dac
+Xclock_inv1 clock_drive clock_mid vdd_logic vss sequencer_inverter_small
+Xclock_inv2 clock_mid clock_analog vdd_logic vss sequencer_inverter_small
+Aclock_adc [clock_analog] [clock_d] input_bridge
+
+* SEQUENCER
+* A vector port takes its most significant bit first.
+Asequencer [clock_d rst_n_d start_d abort_d dead2_d dead1_d dead0_d
++ wide5_d wide4_d wide3_d wide2_d wide1_d wide0_d
++ mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d]
++ [high_d sink_d source_d low_d recharge_raw_d busy_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tx_sequencer.vvp"] delay=1p
+
+Arecharge_hold [recharge_raw_d power_on_d] recharge_d recharge_or
+.model recharge_or d_or rise_delay=1p fall_delay=1p
+
+* OUTPUT BUFFERS
+Aoutput_dac [high_d sink_d source_d low_d recharge_d]
++ [high_drive sink_drive source_drive low_drive recharge_drive] output_dac
+.model output_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+Xhigh_buffer high_drive high_on vdd_logic vss sequencer_buffer
+Xsink_buffer sink_drive mid_sink_on vdd_logic vss sequencer_buffer
+Xsource_buffer source_drive mid_source_on vdd_logic vss sequencer_buffer
+Xlow_buffer low_drive low_on vdd_logic vss sequencer_buffer
+Xrecharge_buffer recharge_drive recharge vdd_logic vss sequencer_buffer
+.ends sequencer_drive
+
+.subckt sequencer_buffer in out vdd_logic vss
+Xinv1 in middle vdd_logic vss sequencer_inverter_small
+XMn2 driven middle vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMp2 driven middle vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+Rseries driven out 100
+.ends sequencer_buffer
+
+.subckt sequencer_inverter_small in out vdd_logic vss
+XMn out in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMp out in vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends sequencer_inverter_small
