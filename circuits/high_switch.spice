@@ -8,7 +8,7 @@ XMDP drive high_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4
 * LEVEL SHIFTER
 * MIM about ten times the input gate, so the gate moves about 0.9 vdd
 XCC drive gate sky130_fd_pr__cap_mim_m3_1 W=55 L=55 ; 6 pF
-XMCH gate charge_high_n vhigh vhigh sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; long and narrow for low off leakage
+XMCH gate charge_high_n vhigh vhigh sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; wide, to slew the MIM at 1 V/us on the pull-on's least drive
 
 * INPUT SWITCH
 XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=240 L=0.15 nf=40 as=69.6 ad=69.6 ps=503 pd=503 ; 10 ohm, hole mobility a third of the nfet's

@@ -33,7 +33,7 @@ XMODP source_drive mid_source_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=
 
 * SOURCE LEVEL SHIFTER
 XCO source_drive source_gate sky130_fd_pr__cap_mim_m3_1 W=55 L=55 ; 6 pF
-XMOCH source_gate charge_source_n vmid vmid sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOCH source_gate charge_source_n vmid vmid sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide, to follow a vmid ramp
 
 * SOURCE INPUT SWITCH
 XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=240 L=0.15 nf=40 as=69.6 ad=69.6 ps=503 pd=503 ; 10 ohm at 35 mA

@@ -1,11 +1,13 @@
 .subckt recharge_shifter recharge charge_high_n charge_sink charge_source_n vhigh vmid vdd vss
 
 * PULL-ONS
-* Each charge gate rests one diode drop plus about 0.45 V inside its rail. The diode keeps most of that
-* drive while a rail is still low, so the charge devices follow the rails as they ramp.
+* The high and source charge gates rest one diode drop plus about 0.45 V inside their rails. The diode
+* keeps about a threshold of drive while a rail is still low, and the wide charge devices carry the MIM
+* current of a 10 us ramp on it.
 XMhigh_on high_on high_on vhigh vhigh sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; about 1 V at 0.7 uA
 XRhigh_top high_on charge_high_n vss sky130_fd_pr__res_xhigh_po W=0.35 L=87    ; 0.64 Mohm
-XRhigh_mid charge_high_n tap_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=1437 ; 10.6 Mohm, sets 0.7 uA
+XRhigh_upper charge_high_n tap_half vss sky130_fd_pr__res_xhigh_po W=0.35 L=718 ; 10.6 Mohm in two halves, sets 0.7 uA
+XRhigh_lower tap_half tap_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=719      ; tap_half near vhigh / 2
 XRhigh_bot tap_high vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=213            ; tap at 1.1 V for the rail-good sense
 
 XMsource_on source_on source_on vmid vmid sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -14,14 +16,16 @@ XRsource_mid charge_source_n tap_mid vss sky130_fd_pr__res_xhigh_po W=0.35 L=465
 XRsource_bot tap_mid vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=213
 
 * The sink gate needs a level above vmid that does not follow vhigh - vmid, so a current proportional to
-* vhigh is mirrored into a diode and resistor on vmid. The gate-shorted nfet blocks when vmid comes up
-* before vhigh.
+* vhigh is mirrored into two stacked diodes on vmid. The stack bounds the drive to about 1.4 V however
+* much the mirror delivers, which rises with vhigh - vmid. The blocking diode keeps the stack out of the
+* vhigh n-well when vmid comes up first.
 XMon_ref on_ref on_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; long for matching at 0.7 uA
 XRon_ref on_ref vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=1723                                              ; 12.7 Mohm
 XMon_out on_feed on_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; 1:1 with the reference
-XMon_block on_feed on_feed charge_sink vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XRsink_top charge_sink sink_on vss sky130_fd_pr__res_xhigh_po W=0.35 L=165     ; 1.2 Mohm
-XMsink_on sink_on sink_on vmid vmid sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in the vmid p-well
+XMon_block charge_sink on_feed on_feed on_feed sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; p-well junction, zero Vgs
+Xon_block_well vss on_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16
+XMsink_top charge_sink charge_sink sink_on vmid sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; in the vmid p-well
+XMsink_on sink_on sink_on vmid vmid sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * RAIL-GOOD SENSE
 * Both taps must be above an nfet_g5v0d10v5 threshold before sense falls, which happens at roughly
@@ -41,22 +45,25 @@ XMarm_n1 off_enable recharge vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 a
 XMarm_n2 off_enable sense_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * HIGH OFF CURRENT
-* The cascode gate sits on vdd, so the thick device never sees the whole of vhigh across it.
+* Two cascodes share vhigh: the lower on vdd, the upper on tap_half, which exists whenever vhigh does.
 XMhigh_switch high_stack off_enable high_degen vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRhigh_degen high_degen vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=41        ; 300 kohm, about 3.5 uA
-XMhigh_cascode high_ref vdd high_stack vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMhigh_cascode high_split vdd high_stack vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMhigh_upper high_ref tap_half high_split vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; splits vhigh when vdd is absent
 XMhigh_ref high_ref high_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XRhigh_ref high_ref vhigh vss sky130_fd_pr__res_xhigh_po W=0.35 L=272          ; 2 Mohm, holds the mirror off at zero current
 XMhigh_off charge_high_n high_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16 ; wide, so the gate sits within mV of vhigh
-XMsink_feed sink_feed high_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMsink_block sink_feed sink_feed sink_ref vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsink_feed feed_stack high_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfeed_cascode sink_feed tap_half feed_stack vhigh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; holds feed_stack up when vmid is absent
+XMsink_block sink_ref sink_feed sink_feed sink_feed sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; p-well junction, zero Vgs
+Xsink_block_well vss sink_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16
+XRsink_feed sink_feed vmid vss sky130_fd_pr__res_xhigh_po W=0.35 L=1359        ; 10 Mohm to vmid, so the feed starts near its working level
 
 * SINK OFF CURRENT
 * Thin nfets in a p-well on vmid; their deep n-well is also on vmid.
 XMsink_ref sink_ref sink_ref vmid vmid sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRsink_ref sink_ref vmid vss sky130_fd_pr__res_xhigh_po W=0.35 L=272           ; 2 Mohm
 XMsink_off charge_sink sink_ref vmid vmid sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 4:1, long for low leakage
-Xwell_sink vmid vmid sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=46
 Xwell_substrate vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 
 * SOURCE OFF CURRENT

@@ -91,7 +91,10 @@ def segments_of(edges):
         segments.append({"start": when, "kind": kind, "maker": maker,
                          "made": made[0] if made else None})
     order = ["high", "mid", "low", "mid"] * PERIODS
-    if len(segments) < len(order) or [s["kind"] for s in segments[:len(order)]] != order:
+    # after the last period only the closing falls of sink and source may follow,
+    # and they make no segment: a switch turning on after them is a longer burst
+    if (len(segments) < len(order) or [s["kind"] for s in segments[:len(order)]] != order
+            or any(s["made"] is not None for s in segments[len(order):])):
         raise MeasureError(f"enable sequence is not {PERIODS} periods of high, mid, low, mid")
     segments = segments[:len(order)]
     for this, following in zip(segments, segments[1:]):
@@ -104,10 +107,16 @@ def segments_of(edges):
 
 
 def window_mean(time, values, start, stop):
-    mask = (time >= start) & (time <= stop)
-    if mask.sum() < 2:
-        return float(np.interp(0.5 * (start + stop), time, values))
-    return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+    """Mean of the linearly interpolated values over exactly [start, stop].
+
+    The window's ends are interpolated, not rounded to the nearest time points:
+    callers multiply the mean by stop - start to get a charge."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]))
+    area = np.sum(np.diff(points) * (samples[1:] + samples[:-1])) / 2   # np.trapezoid is numpy 2 only
+    return float(area / (stop - start))
 
 
 def burst_figures(vectors, vhigh, vmid, vdd):

@@ -45,6 +45,8 @@ def read(path):
     for index, name in enumerate(names):
         key = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         vectors[key] = values[:, index].copy()
+    if "time" not in vectors:
+        raise RawError(f"{path}: no time vector (not a transient)")
     if np.any(np.diff(vectors["time"]) < 0):
         raise RawError(f"{path}: time runs backwards")
     return vectors

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 KIT_PREFIX = "sky130_fd_pr__"
 LOW_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 HIGH_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_g5v0d10v5$")
+GROUND = ("0", "gnd")        # ngspice takes gnd as node 0, at every level
 
 
 class NetlistError(Exception):
@@ -65,7 +66,7 @@ def parse(text):
         if word == ".subckt":
             if current is not None:
                 raise NetlistError(f"nested .subckt {tokens[1]}")
-            ports = [t for t in tokens[2:] if "=" not in t]
+            ports = [t for t in tokens[2:] if "=" not in t and t != "params:"]
             current = (tokens[1], ports, [])
             continue
         if word == ".ends":
@@ -97,7 +98,7 @@ def flatten(subcircuits, name, nets, prefix, devices, depth=0):
     mapping = dict(zip(ports, nets))
 
     def net(local):
-        if local in ("0", "gnd"):
+        if local in GROUND:
             return "0"
         return mapping.get(local, f"{prefix}{local}")
 
@@ -123,6 +124,7 @@ def devices_of(text, top_cell):
         instance, nets, model = instance_parts(tokens)
         if model == top_cell:
             found = True
+            nets = ["0" if n in GROUND else n for n in nets]
             flatten(subcircuits, model, nets, f"{instance}.", devices)
     if not found:
         raise NetlistError(f"no instance of {top_cell} at the top level")

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again after the first-cut switches were simulated with ideal bias rails. Each finding below was shown with a concrete failing case. The table keeps the case, its severity, the fix taken into the architecture, and the bench or run that covers it. Where a finding is not covered yet, the row says so and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - PMOS cascodes with their gate on the clamp rail get only 0.2 to 0.5 V of overdrive at ss and -20 C, so an edge takes about 110 ns.
+     - Edge row at slow
+     - Separate gate and clamp rails. Each gate rail sits one replica Vgs beyond its clamp rail, so the off cascode is about 0.25 V under threshold and the on cascode has about 1 V of overdrive at every corner.
+     - ``burst`` prints the cascode Vgs at the 10% point of each edge type (``cascode_vgs_*_v``); ``bias`` prints every rail offset and replica margin at each corner.
+   * - F2
+     - A clamp on the cascode gate rail pumps 1 to 2 fC per um of cascode width into that rail each period, 0.4 to 0.8 V over a burst, always weakening the cascode.
+     - Function, swing and edge at slow
+     - Clamps on their own rails and small. Gate rails carry only charge that sums to zero over a period, with decoupling for a kick under 10% of the overdrive and followers strong in the turn-on direction.
+     - ``burst`` prints every bias rail's largest excursion and its drift over the burst (``*_excursion_v``, ``*_drift_v``); ``bias_load`` kicks each rail. The eight-period run at the longest dead time is not yet made.
+   * - F3
+     - A diode-connected g5v0d10v5 blocking diode sees 5.75 V gate-source, and a p+/n-well diode sends most of the source current to the substrate through its vertical PNP.
+     - Thick-oxide Vgs, function on silicon, latch-up
+     - Gate-shorted nfet_g5v0d10v5 in its own deep n-well, with gate, source, p-well and deep n-well on the anode. It blocks on its drain-source rating.
+     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``). Reverse recovery is not modelled by the PDK and is not simulated.
+   * - F4
+     - Releasing the load after a short closing segment lets it ring up to 3.9 V beyond a rail, and the clamp pfet of the low switch then sees 2.05 to 2.2 V.
+     - Thin-oxide stress, latch-up
+     - Every burst and every abort end with a 3 us closing mid hold. The clamp offset stays near 1.3 V.
+     - ``burst`` runs the hold and a 2 us tail, with the stress figures over the whole run. The release at eight phases of the fourth period is not yet run.
+   * - F5
+     - Rails ramping together leave the high gate of the level shifter unprotected for 3 to 5 us, and 9.5 V source-to-gate if vhigh comes first.
+     - Start-up stress, latch-up
+     - Charge transistors on by default through res_xhigh_po pull-ons. Deep n-wells on their own domain's rail. Logic through vdd-powered buffers in every bench.
+     - ``startup`` with every ramp order and ``recharge`` low and high.
+   * - F6
+     - A resistor tap between vmid and vhigh gives 1.84 V or 1.36 V above vmid at the two rail crossings.
+     - Thin-oxide stress at one crossing, edge at the other
+     - Every offset is a current times a res_xhigh_po hung from its own reference rail.
+     - ``bias`` prints each offset at tt, slow and fast. The four rail crossings are not yet run.
+   * - F7
+     - A recharge ending inside the shifter's release time pulls back the first edge, and the gate overshoots its rail by up to 0.6 V.
+     - Thin-oxide stress
+     - At least 200 ns from the fall of ``recharge`` to the first edge (the sequencer waits 40 clocks).
+     - ``burst`` stress figures. A self-checking sequencer bench is not yet written.
+   * - F8
+     - Unequal rails and PMOS/NMOS edge skew each cost several dB of HD2, so the budget was short at the rail crossings and at the fast corner.
+     - HD2 at rail crossings and at fast
+     - Partner edges within 0.5 ns at every corner, widths settable in 5 ns steps, crossings recorded from the model.
+     - ``burst`` prints the 50% delay of each edge type and the two skews. The model is not yet built.
+   * - F9
+     - A 200 MHz clock with real edges costs about 5,600 time points a microsecond, so start-up and power runs at every corner would exceed the CI budget.
+     - CI time
+     - The clock stops while the sequencer is idle, idle power comes from a clock-free transient, and start-up stops once the rails settle.
+     - ngspice CPU time of each bench is in its log; the wall time of CI is in the README.
+   * - F10
+     - A 35 ns dead time inside a 30 ns mid segment drops the sink's turn-on, and the sink diode then blocks about 9.8 V.
+     - Sequence
+     - Dead time from 5 to 25 ns and always shorter than the shortest segment. The sequencer saturates any setting that breaks this.
+     - The saturation is in the sequencer. The sweep of every setting in a self-checking bench is not yet written.
+   * - R1
+     - With ``recharge`` held low while the rails ramp, the high gate follows a tenth of the vhigh ramp and its input pfet sees about 9 V.
+     - Start-up stress
+     - The recharge shifter ignores a low ``recharge`` until a rail-good sense, with a delay, says that vhigh and vmid have settled.
+     - ``startup`` runs every ramp order with ``recharge`` low as well as high.
+   * - R2
+     - Recharging at the end of the closing hold, while the mid enables are still high, leaves both mid gates a whole driver swing beyond vmid when the enables fall.
+     - Thin-oxide stress, latch-up
+     - The enables fall while the charge transistors are still off, and ``recharge`` rises one clock later.
+     - The sequencer's HOLD and RELEASE states keep this order; ``burst`` stress figures cover the end of the hold and the tail.
