@@ -31,6 +31,6 @@ set num_threads=1
 save all
 tran 0.1n 6.4u 0 0.5n
 write burst.raw
-rusage totcputime
+rusage trantime tranpoints
 .endc
 .end

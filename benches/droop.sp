@@ -76,6 +76,6 @@ echo "droop_sink_on_v = $&droop_sink_on"
 echo "gate_swing_high_v = $&swing_high"
 echo "gate_swing_sink_v = $&swing_sink"
 echo "gate_swing_source_v = $&swing_source"
-rusage totcputime
+rusage trantime tranpoints
 .endc
 .end

@@ -56,6 +56,6 @@ echo "burst_energy_nj = $&burst_energy_nj"
 echo "idle_vhigh_current_ua = $&idle_high"
 echo "idle_vmid_current_ua = $&idle_mid"
 echo "idle_vdd_current_ua = $&idle_vdd"
-rusage totcputime
+rusage trantime tranpoints
 .endc
 .end

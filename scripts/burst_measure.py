@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -173,8 +174,19 @@ def burst_figures(vectors, vhigh, vmid, vdd):
     for maker, label in labels.items():
         figures[f"delay_{label}_ns"] = max(delays[maker]) * 1e9
         figures[f"cascode_vgs_{label}_v"] = min(cascode_vgs[maker])
-    figures["skew_positive_ns"] = figures["delay_high_ns"] - figures["delay_sink_ns"]
-    figures["skew_negative_ns"] = figures["delay_source_ns"] - figures["delay_low_ns"]
+
+    # EDGE BALANCE
+    # Entering edges (high rise, low fall) and leaving edges (high fall, low rise) are compared
+    # period by period; each figure keeps its sign and is the largest in magnitude.
+    high_rise, high_fall = np.array(delays["high_on"]), np.array(delays["mid_sink_on"])
+    low_fall, low_rise = np.array(delays["low_on"]), np.array(delays["mid_source_on"])
+    balance = {
+        "entering_skew_ns": high_rise - low_fall,
+        "leaving_skew_ns": high_fall - low_rise,
+        "width_difference_ns": (high_rise - high_fall) - (low_fall - low_rise),
+    }
+    for name, values in balance.items():
+        figures[name] = float(values[np.argmax(np.abs(values))]) * 1e9
 
     # CHARGE PER TRANSITION
     supply = -vector(vectors, "i(vpulser)")
@@ -244,6 +256,23 @@ def stress_figures(vectors, devices, diodes=()):
 DIODES = {"xdut.xmid.xmsd": "sink_diode", "xdut.xmid.xmod": "source_diode"}
 
 
+def run_cost(log_path):
+    """ngspice's own count of transient time points and its analysis time, from rusage."""
+    patterns = {"timepoints": r"^Transient timepoints\s*=\s*(\S+)",
+                "analysis_time_s": r"^Transient analysis time\s*=\s*(\S+)"}
+    text = Path(log_path).read_text(errors="replace")
+    figures = {}
+    for name, pattern in patterns.items():
+        found = re.findall(pattern, text, flags=re.MULTILINE)
+        if not found:
+            raise MeasureError(f"{log_path}: no '{name}' from rusage")
+        try:
+            figures[name] = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"{log_path}: garbled {name} {found[-1]!r}") from None
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -259,6 +288,7 @@ def main(argv=None):
     devices = spice_netlist.devices_of(text, "pulser")
     figures = burst_figures(vectors, args.vhigh, args.vmid, args.vdd)
     figures.update(stress_figures(vectors, devices, DIODES))
+    figures.update(run_cost(folder / "run.log"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

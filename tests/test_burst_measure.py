@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from burst_measure import MeasureError, burst_figures, stress_figures
+from burst_measure import MeasureError, burst_figures, run_cost, stress_figures
 from burst_synth import VDD, VHIGH, VMID, Burst
 from helpers import parse_figures, run_script
 from rawwrite import write_raw
@@ -81,8 +81,10 @@ def test_delays_are_the_worst_50_percent_delay_of_each_switch(order):
     assert f["delay_sink_ns"] == pytest.approx(4.0, **APPROX)
     assert f["delay_low_ns"] == pytest.approx(6.5, **APPROX)
     assert f["delay_source_ns"] == pytest.approx(6.0, **APPROX)
-    assert f["skew_positive_ns"] == pytest.approx(1.5, **APPROX)   # high - sink
-    assert f["skew_negative_ns"] == pytest.approx(-0.5, **APPROX)  # source - low
+    # per period: entering high - low, leaving sink - source, width (high - sink) - (low - source)
+    assert f["entering_skew_ns"] == pytest.approx(-1.5, **APPROX)
+    assert f["leaving_skew_ns"] == pytest.approx(-2.3, **APPROX)
+    assert f["width_difference_ns"] == pytest.approx(0.8, **APPROX)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -253,6 +255,7 @@ def bench_dir(tmp_path, burst=None, cells=CELLS):
     write_raw(tmp_path / "burst.raw", vectors)
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "run.sp").write_text(RUN)
+    (tmp_path / "run.log").write_text("Transient analysis time = 80.5\n\nTransient timepoints = 41000\n")
     return tmp_path
 
 
@@ -270,6 +273,7 @@ def test_command_line_prints_every_figure(tmp_path):
     # xmcas: out swings 0..10 V against its source at 8.4 V
     assert f["hv_vds_v"] == pytest.approx(8.4, abs=1e-5)
     assert {"rail_excursion_v", "delay_low_ns", "cascode_vgs_sink_v"} <= set(f)
+    assert f["timepoints"] == 41000 and f["analysis_time_s"] == pytest.approx(80.5)
 
 
 def test_command_line_takes_the_folder_and_rails_as_arguments(tmp_path):
@@ -312,3 +316,25 @@ def test_command_line_fails_on_a_burst_of_three_periods(tmp_path):
     folder = bench_dir(tmp_path, burst=Burst(periods=3))
     result = run_script("burst_measure.py", env={"SIGNOFF_DIR": str(folder), **RAILS})
     assert result.returncode != 0 and "4 periods" in result.stderr
+
+
+# RUN COST
+def test_run_cost_reads_the_last_rusage_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Transient analysis time = 1.5\nTransient timepoints = 10\n"
+                   "Transient analysis time = 81.25\n\nTransient timepoints = 41234\n")
+    assert run_cost(log) == {"timepoints": 41234.0, "analysis_time_s": 81.25}
+
+
+@pytest.mark.parametrize("text", ["", "Transient timepoints = 12\n",
+                                  "Transient analysis time = fast\nTransient timepoints = 3\n"])
+def test_run_cost_fails_without_its_lines(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        run_cost(log)
+
+
+def test_run_cost_fails_without_a_log(tmp_path):
+    with pytest.raises(OSError):
+        run_cost(tmp_path / "run.log")
