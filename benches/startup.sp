@@ -36,14 +36,14 @@ set num_threads=1
 save all
 
 * Each case ramps its first rail alone and the other two after it, or all
-* three together. The run goes on 50 us past the last ramp, so the bias
-* rails can settle and then hold their band for the settling figure.
+* three together. The run goes on 115 us past the last ramp, so a bias
+* rail that settles within 100 us still holds its band for the settling figure.
 foreach order together vhigh_first vmid_first vdd_first
   foreach level low high
     let high_start = 10u
     let mid_start = 10u
     let vdd_start = 10u
-    let stop = 70u
+    let stop = 135u
     strcmp together $order together
     strcmp high_first $order vhigh_first
     strcmp mid_first $order vmid_first
@@ -52,7 +52,7 @@ foreach order together vhigh_first vmid_first vdd_first
       let high_start = 0
       let mid_start = 0
       let vdd_start = 0
-      let stop = 60u
+      let stop = 125u
     end
     if $high_first = 0
       let high_start = 0
