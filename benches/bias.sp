@@ -19,8 +19,8 @@ let gate_source_offset = v(clamp_source) - v(gate_source)
 * replica margin: the model threshold at the replica's bias less its gate-source voltage
 let high_replica_margin = @m.xb.xmrh.msky130_fd_pr__pfet_g5v0d10v5[vth] - (v(xb.ah) - v(xb.ch))
 let source_replica_margin = @m.xb.xmro.msky130_fd_pr__pfet_g5v0d10v5[vth] - (v(xb.ao) - v(xb.co))
-let sink_replica_margin = @m.xb.xmrs.msky130_fd_pr__nfet_g5v0d10v5[vth] - (v(xb.cs) - v(xb.as))
-let low_replica_margin = @m.xb.xmrl.msky130_fd_pr__nfet_g5v0d10v5[vth] - (v(xb.cl) - v(xb.al))
+let sink_replica_margin = @m.xb.xmrsa.msky130_fd_pr__nfet_g5v0d10v5[vth] - (v(xb.cs) - v(xb.as))
+let low_replica_margin = @m.xb.xmrla.msky130_fd_pr__nfet_g5v0d10v5[vth] - (v(xb.cl) - v(xb.al))
 * rail currents (into the block) and net power; the block is the only load on these sources
 let ivhigh = -i(vhi)
 let ivmid = -i(vmi)

@@ -1,29 +1,20 @@
 * cascode_bias transient load bench
-* Ideal rails at the corner. Bench stimuli (ideal current sources, never inside the block):
-*  2 us  : 2 pC in 0.3 ns INTO every gate rail (up kick)       -> gate_*_kick_up_v
-*  4 us  : 2 pC in 0.3 ns OUT OF every gate rail (down kick)   -> gate_*_kick_down_v
-*  6 us  : five clamp pulses of 2 pC in about 8 ns (0.24 mA) every 200 ns, in the direction each clamp
-*          rail carries in a burst (into clamp_high and clamp_source, out of clamp_low and clamp_sink) -> clamp_*_burst_dev_v
-*  8 us  : 10 uA DC load in the same direction from then on -> clamp_*_load_dev_v (settled, 13-14 us) and clamp_*_load_peak_v
-* Each figure is the largest |v - v(before the event)| over its window, in V.
-* Power-up (same run): four more copies of the block on ramped rails (10 us ramps): all together, vdd first, vhigh first,
-* vmid first (the first rail 0-10 us, the others 10-20 us), and one copy on steady rails as the reference for 'settled'.
-*  powerup_max_offset_v : largest |clamp rail - its reference rail| over every order and the whole run (limit 1.95 V)
-*  powerup_settle_us    : latest time, after the last rail arrives, at which any bias rail of any order is more than
-*                         50 mV from the steady copy (limit 100 us)
 VDD vdd 0 {vdd}
 VHI vhigh 0 {vhigh}
 VMI vmid 0 {vmid}
 xb clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh vmid vdd 0 cascode_bias
 
-* gate kicks: trapezoid 50 ps edges, 250 ps top, 6.667 mA: 2 pC
+* GATE KICKS
+* 2 pC in 0.3 ns into every gate rail at 2 us, out of it at 4 us. Kick and clamp figures are the largest
+* |v - v(before the event)| over their window, in V.
 .param ik=6.6667m
 IGH 0 gate_high PWL(0 0 2u 0 2.00005u {ik} 2.0003u {ik} 2.00035u 0 4u 0 4.00005u {-ik} 4.0003u {-ik} 4.00035u 0)
 IGL 0 gate_low PWL(0 0 2u 0 2.00005u {ik} 2.0003u {ik} 2.00035u 0 4u 0 4.00005u {-ik} 4.0003u {-ik} 4.00035u 0)
 IGS 0 gate_sink PWL(0 0 2u 0 2.00005u {ik} 2.0003u {ik} 2.00035u 0 4u 0 4.00005u {-ik} 4.0003u {-ik} 4.00035u 0)
 IGO 0 gate_source PWL(0 0 2u 0 2.00005u {ik} 2.0003u {ik} 2.00035u 0 4u 0 4.00005u {-ik} 4.0003u {-ik} 4.00035u 0)
 
-* clamp pulses: 0.24 mA for 8.33 ns (1 ns edges) every 200 ns, five times, then 10 uA DC from 8 us
+* CLAMP LOADS
+* five 2 pC pulses from 6 us, then 10 uA from 8 us, in the direction each rail carries in a burst
 .param ic=0.24m
 .param il=10u
 IPCH 0 clamp_high PULSE(0 {ic} 6u 1n 1n 7.33n 200n 5)
@@ -35,7 +26,23 @@ ILCO 0 clamp_source PWL(0 0 8u 0 8.01u {il})
 ILCL clamp_low 0 PWL(0 0 8u 0 8.01u {il})
 ILCS clamp_sink 0 PWL(0 0 8u 0 8.01u {il})
 
+* STEP RESPONSE
+* A separate copy on the same rails takes 0.2 pC in 0.1 ns into every rail at 2 us, small enough to keep each follower
+* near its quiescent point, so any ringing or slow tail belongs to the loop itself.
+xs sch sgh scl sgl scs sgs sco sgo vhigh vmid vdd 0 cascode_bias
+.param iq=2m
+ISGH 0 sgh PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISGL 0 sgl PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISGS 0 sgs PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISGO 0 sgo PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISCH 0 sch PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISCL 0 scl PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISCS 0 scs PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+ISCO 0 sco PWL(0 0 2u 0 2.00001u {iq} 2.0001u {iq} 2.00011u 0)
+
 * POWER-UP COPIES
+* Ramps of 10 us: all together, then vdd, vhigh and vmid each first with the other two from 10 to 20 us. A copy on
+* steady rails is the reference for settling (within 50 mV of it, counted from the last rail's arrival).
 VDD_all vdd_all 0 PWL(0 0 10u {vdd})
 VHI_all vhigh_all 0 PWL(0 0 10u {vhigh})
 VMI_all vmid_all 0 PWL(0 0 10u {vmid})
@@ -56,7 +63,7 @@ VDD_ref vdd_ref 0 {vdd}
 VHI_ref vhigh_ref 0 {vhigh}
 VMI_ref vmid_ref 0 {vmid}
 xp_ref ch_ref gh_ref cl_ref gl_ref cs_ref gs_ref co_ref go_ref vhigh_ref vmid_ref vdd_ref 0 cascode_bias
-* measurement helpers (bench only): clamp offsets from their own rail, and distance of each rail from the steady copy
+* clamp offsets from their own rail, and each rail's distance from the steady copy
 BOH_all oh_all 0 V=abs(v(vhigh_all)-v(ch_all))
 BOL_all ol_all 0 V=abs(v(cl_all))
 BOS_all os_all 0 V=abs(v(cs_all)-v(vmid_all))
@@ -108,7 +115,7 @@ BDgo_mf dgo_mf 0 V=abs(v(go_mf)-v(go_ref))
 
 .control
 set num_threads=1
-save gate_high gate_low gate_sink gate_source clamp_high clamp_low clamp_sink clamp_source oh_all ol_all os_all oo_all dch_all dgh_all dcl_all dgl_all dcs_all dgs_all dco_all dgo_all oh_df ol_df os_df oo_df dch_df dgh_df dcl_df dgl_df dcs_df dgs_df dco_df dgo_df oh_hf ol_hf os_hf oo_hf dch_hf dgh_hf dcl_hf dgl_hf dcs_hf dgs_hf dco_hf dgo_hf oh_mf ol_mf os_mf oo_mf dch_mf dgh_mf dcl_mf dgl_mf dcs_mf dgs_mf dco_mf dgo_mf
+save gate_high gate_low gate_sink gate_source clamp_high clamp_low clamp_sink clamp_source sgh sgl sgs sgo sch scl scs sco oh_all ol_all os_all oo_all dch_all dgh_all dcl_all dgl_all dcs_all dgs_all dco_all dgo_all oh_df ol_df os_df oo_df dch_df dgh_df dcl_df dgl_df dcs_df dgs_df dco_df dgo_df oh_hf ol_hf os_hf oo_hf dch_hf dgh_hf dcl_hf dgl_hf dcs_hf dgs_hf dco_hf dgo_hf oh_mf ol_mf os_mf oo_mf dch_mf dgh_mf dcl_mf dgl_mf dcs_mf dgs_mf dco_mf dgo_mf
 tran 2n 140u 0 20n
 meas tran gate_high_v0 AVG v(gate_high) from=1.9u to=1.99u
 meas tran gate_high_hi1 MAX v(gate_high) from=2u to=3.99u
@@ -198,7 +205,33 @@ let clamp_source_ld = abs(clamp_source_end - clamp_source_v0)
 echo "clamp_source_burst_dev_v = $&clamp_source_bd"
 echo "clamp_source_load_peak_v = $&clamp_source_lp"
 echo "clamp_source_load_dev_v = $&clamp_source_ld"
-* power-up figures
+* step response: dip below the starting level as a fraction of the jump (ringing), and time to fall within 10% of it
+let step_worst_ring = 0
+let step_worst_settle = 0
+foreach rail sgh sgl sgs sgo sch scl scs sco
+  meas tran st_before AVG v($rail) from=1.9u to=2u
+  meas tran st_max MAX v($rail) from=2u to=14u
+  meas tran st_min MIN v($rail) from=2.01u to=14u
+  let st_jump = st_max - st_before
+  let st_ring = max(0, st_before - st_min) / st_jump
+  let st_error = (v($rail) - st_before) / st_jump
+  let st_settle = -1
+  meas tran st_settle WHEN st_error=0.1 FALL=LAST from=2u to=14u
+  if st_settle < 0
+    echo "ERROR: no settling time for $rail"
+    quit 1
+  end
+  let st_settle_us = 1e6 * (st_settle - 2e-6)
+  let st_jump_mv = 1e3 * st_jump
+  echo "{$rail}_jump_mv = $&st_jump_mv"
+  echo "{$rail}_ring = $&st_ring"
+  echo "{$rail}_settle_us = $&st_settle_us"
+  let step_worst_ring = max(step_worst_ring, st_ring)
+  let step_worst_settle = max(step_worst_settle, st_settle_us)
+end
+echo "step_ring = $&step_worst_ring"
+echo "step_settle_us = $&step_worst_settle"
+* power-up figures: largest clamp offset from its own rail in any order (1.95 V allowed), and settling
 let pu_max = 0
 let pu_settle = 0
 meas tran pm_oh_all MAX v(oh_all) from=0 to=140u

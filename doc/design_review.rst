@@ -72,3 +72,43 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - Thin-oxide stress, latch-up
      - The enables fall while the charge transistors are still off, and ``recharge`` rises one clock later.
      - The sequencer's HOLD and RELEASE states keep this order; ``burst`` stress figures cover the end of the hold and the tail.
+   * - C1
+     - With ideal bias rails the high rise took 17.2 ns at ss and -20 C in the fourth period. The high switch peaked at 16.9 mA against up to 6.8 mA of opposing motional current.
+     - Edge row at slow
+     - Every switch sized for at least 30 mA at slow, at -20 C and at 85 C.
+     - ``burst`` at slow at both temperatures (``edge`` row).
+   * - C2
+     - At ss the 50% delays were 11.3 ns (high rise), 6.4 ns (low fall), 3.7 ns (high fall) and 5.2 ns (low rise), so the half pulses differed by 6.4 ns and HD2 was -30 dBc.
+     - HD2 margin
+     - Entering edges within 0.5 ns of each other, and leaving edges within 0.5 ns, by sizing and driver delay.
+     - ``burst`` prints ``entering_skew_ns``, ``leaving_skew_ns`` and ``width_difference_ns``, period by period. No row gates them yet, because the model that carries HD2 is not built.
+   * - C3
+     - The low fall took 13.1 ns at ff and 85 C against 9.5 ns at ss and -20 C, because the tracking bias makes the current follow mobility.
+     - Edge row
+     - Slow and hot is treated as the worst case of every switch.
+     - ``edge`` row at slow, 85 C.
+   * - C4
+     - clamp_high and clamp_source each absorb 2.1 pC a period, and clamp_low and clamp_sink supply 0.6 to 0.9 pC, always in one direction.
+     - Bias rail drift
+     - Clamp followers sized for this current, in the right direction.
+     - ``burst`` prints each rail's excursion and drift; ``bias_load`` loads each clamp rail.
+   * - C5
+     - In every ramp order the high input pfet saw 2.0 to 2.5 V gate-source while vhigh ramped, because the 1 um charge pfet could not slew its 6 pF MIM.
+     - Start-up stress
+     - Wider charge transistors, sized for the MIM current of a 10 us ramp on the pull-on's least drive.
+     - ``startup`` in every order with ``recharge`` low and high.
+   * - C6
+     - At ff with vmid absent the sink charge nfet reached 1.978 V.
+     - Start-up stress
+     - The sink charge drive is bounded by two stacked diodes on vmid.
+     - ``startup``, vhigh first and vdd first.
+   * - C7
+     - A clamp rail left at 0 V while vmid is up puts 5 V on the sink clamp.
+     - Start-up stress
+     - clamp_sink and clamp_source derive from vmid alone, and every rail is decoupled to its own reference rail.
+     - ``startup`` and ``bias_load`` (four ramp orders).
+   * - C8
+     - sink_feed floated while ``recharge`` was high, a well diode had vmid on both ends, and the high shifter cascode reached 10.32 V with vdd absent.
+     - Margins
+     - A DC path for every node, a second cascode on a tap near vhigh / 2.
+     - ``startup`` stress figures.
