@@ -2,24 +2,35 @@
 
 * DRIVER
 * inverting, so a high enable pulls the shifted gate down from vhigh
-XMDN drive high_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.55 pF through the MIM in about 1.5 ns
+XMDN drive high_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM in about 0.2 ns
 XMDP drive high_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
 
 * LEVEL SHIFTER
 * MIM about ten times the input gate, so the gate moves about 0.9 vdd
-XCC drive gate sky130_fd_pr__cap_mim_m3_1 W=55 L=55 ; 6 pF
+XCC drive gate sky130_fd_pr__cap_mim_m3_1 W=61 L=61 ; 7.4 pF
 XMCH gate charge_high_n vhigh vhigh sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; wide, to slew the MIM at 1 V/us on the pull-on's least drive
 
 * INPUT SWITCH
-XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=240 L=0.15 nf=40 as=69.6 ad=69.6 ps=503 pd=503 ; 10 ohm, hole mobility a third of the nfet's
+* The gate swings only 0.95 vdd, so this device is near its threshold at the slow corner and its drop
+* grows when cold. Wider lowers the drop but costs charge: at fast this width already draws 1.27 pC.
+XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 ad=181 ps=1308 pd=1308 ; 0.25 V at 35 mA, slow and hot
 
 * CLAMP
 * p-well on clamp_high inside a deep n-well on vhigh
 XMCL drain gate clamp_high clamp_high sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDPW clamp_high vhigh sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20
+DPW clamp_high vhigh pw_dnw area=25 pj=20
 XDNW vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32
 
 * CASCODE
-XMCAS out gate_high drain vhigh sky130_fd_pr__pfet_g5v0d10v5 W=600 L=0.5 nf=30 as=300 ad=300 ps=1260 pd=1260 ; 35 mA at 1 V overdrive, tt
+XMCAS out gate_high drain vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1200 L=0.5 nf=60 as=600 ad=600 ps=2520 pd=2520 ; 35 mA at slow and hot, 20 um fingers as the bias replica
+
+* WELL JUNCTION MODEL
+* The kit's pw2dn junction without its series resistance. The kit's rs of 900e-12 comes to about
+* 36 pohm at this area, and rounding at that internal node leaves a false conductance of a few uS
+* from the clamp rail to ground, which held the rail about 4.3 V off after power-up.
+.model pw_dnw d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 ik={2.08e-9/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3 tref=30 gap1=0.000473 gap2=1110
 
 .ends high_switch

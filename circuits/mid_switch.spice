@@ -3,56 +3,65 @@
 * SINK DRIVER
 XMSDN1 sink_drive_n mid_sink_on vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSDP1 sink_drive_n mid_sink_on vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSDN2 sink_drive sink_drive_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 0.2 pF through the MIM
-XMSDP2 sink_drive sink_drive_n vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2
+XMSDN2 sink_drive sink_drive_n vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; also loads sink_drive_n, which damps the bump the enable edge couples onto it
+XMSDP2 sink_drive sink_drive_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
 
 * SINK LEVEL SHIFTER
-XCS sink_drive sink_gate sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF, ten times the input gate
+XCS sink_drive sink_gate sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF, twelve times the input gate
 XMSCH sink_gate charge_sink vmid vmid sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; long and narrow for low off leakage
 
 * SINK INPUT SWITCH
 * source and p-well on vmid, so the gate swings vdd above vmid
-XMSIN sink_drain sink_gate vmid vmid sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=16 as=27.8 ad=27.8 ps=201 pd=201 ; 9 ohm at 35 mA
+XMSIN sink_drain sink_gate vmid vmid sky130_fd_pr__nfet_01v8 W=162 L=0.15 nf=27 as=46.98 ad=46.98 ps=339.7 pd=339.7 ; 0.25 V at 32 mA, slow and hot
 
 * SINK CLAMP
 XMSCL sink_drain sink_gate clamp_sink clamp_sink sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * SINK CASCODE
 * p-well on vmid, so the cascode has no body effect
-XMSCAS sink_cascode gate_sink sink_drain vmid sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=30 as=150 ad=150 ps=660 pd=660
+XMSCAS sink_cascode gate_sink sink_drain vmid sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100 ; as the low cascode
 
 * SINK BLOCKING DIODE
 * gate-shorted nfet in its own deep n-well, anode on out; the drain is the cathode
-XMSD sink_cascode out out out sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=30 as=150 ad=150 ps=660 pd=660 ; 0.7 V at 35 mA
-XSDNW vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120
+XMSD sink_cascode out out out sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100 ; scaled with its cascode
+XSDNW vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
 
 * SOURCE DRIVER
 * inverting, so a high enable pulls the shifted gate down from vmid
-XMODN source_drive mid_source_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.55 pF through the MIM
+XMODN source_drive mid_source_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM
 XMODP source_drive mid_source_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
 
 * SOURCE LEVEL SHIFTER
-XCO source_drive source_gate sky130_fd_pr__cap_mim_m3_1 W=55 L=55 ; 6 pF
+XCO source_drive source_gate sky130_fd_pr__cap_mim_m3_1 W=61 L=61 ; 7.4 pF
 XMOCH source_gate charge_source_n vmid vmid sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide, to follow a vmid ramp
 
 * SOURCE INPUT SWITCH
-XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=240 L=0.15 nf=40 as=69.6 ad=69.6 ps=503 pd=503 ; 10 ohm at 35 mA
+XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 ad=181 ps=1308 pd=1308 ; as the high input
 
 * SOURCE CLAMP
 * p-well on clamp_source inside the block's deep n-well on vmid
 XMOCL source_drain source_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XOPW clamp_source vmid sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20
+DOPW clamp_source vmid pw_dnw area=25 pj=20
 
 * SOURCE CASCODE
-XMOCAS source_cascode gate_source source_drain vmid sky130_fd_pr__pfet_g5v0d10v5 W=600 L=0.5 nf=30 as=300 ad=300 ps=1260 pd=1260
+XMOCAS source_cascode gate_source source_drain vmid sky130_fd_pr__pfet_g5v0d10v5 W=1200 L=0.5 nf=60 as=600 ad=600 ps=2520 pd=2520 ; as the high cascode
 
 * SOURCE BLOCKING DIODE
 * anode on the cascode drain, cathode on out
-XMOD out source_cascode source_cascode source_cascode sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=30 as=150 ad=150 ps=660 pd=660
-XODNW vss source_cascode sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120
+XMOD out source_cascode source_cascode source_cascode sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100
+XODNW vss source_cascode sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
 
 * BLOCK DEEP N-WELL
 * sink input, sink cascode and source clamp p-wells sit in it; the sink p-well is on vmid too
 XMDNW vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=2500 perim=200
+
+* WELL JUNCTION MODEL
+* The kit's pw2dn junction without its series resistance. The kit's rs of 900e-12 comes to about
+* 36 pohm at this area, and rounding at that internal node leaves a false conductance of a few uS
+* from the clamp rail to ground, which held the rail about 4.3 V off after power-up.
+.model pw_dnw d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 ik={2.08e-9/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3 tref=30 gap1=0.000473 gap2=1110
 
 .ends mid_switch

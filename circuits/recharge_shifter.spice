@@ -43,6 +43,10 @@ XMarm_p1 arm_stack sense_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 XMarm_p2 off_enable recharge arm_stack vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMarm_n1 off_enable recharge vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMarm_n2 off_enable sense_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* A fast recharge edge kicks both small nodes past the rails through the gate overlap
+* (arm_stack reached vdd + 0.14 V at ff), so each carries a small MIM to its own rail.
+XCarm_stack arm_stack vdd sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; 0.13 pF
+XCarm_off off_enable vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; 0.13 pF
 
 * HIGH OFF CURRENT
 * Two cascodes share vhigh: the lower on vdd, the upper on tap_half, which exists whenever vhigh does.

@@ -14,3 +14,26 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - The charge per transition was overstated by up to 30% at coarse time steps, because the window mean was taken over the samples inside the window but multiplied by the whole window. The mean is now integrated exactly over the window, and a test holds the charge to the same value at three time steps.
 - A burst of five periods passed as four, because only the first sixteen segments were checked. The measurement now fails if a switch turns on after them.
+
+## Bias generator
+
+- **Impact ionisation in current sinks.** The PDK models impact ionisation in g5v0d10v5 devices, so an uncascoded current sink at 6 to 8 V drain-source ran 80% high. Every sink that sees a high rail is cascoded, with the cascode's body on its own source.
+- **Matched devices in different bins.** The PDK picks a model bin by total width, so devices meant to match but of different total width differed by up to 75%. Matched devices are identical instances, or 20 um fingers with at least 20 um in all. Some 1.8 V sizes stop ngspice outright (W=4 L=1 nf=2, W=4 L=2 nf=2, pfet L=20 at ss), and are avoided.
+- **Super source follower oscillated.** Its internal high-impedance node and the 20 to 40 pF rail capacitance made two low poles. The followers are class A.
+- **Reference stuck at zero current.** With its two transistors at unequal densities the reference had a stable zero-current state at ss and -20 C. A start-up pull-down on the mirror diode turns off once the reference runs.
+- **Resistor nodes lagging a ramp.** The 2.5 Mohm resistor nodes lagged a 1 V/us ramp by about 1 V, so the clamp offsets reached 2.0 V. Each resistor has 2 pF across it to its own reference rail.
+- **Slow start of the bias buses.** A 0.3 uA master charging about 1000 um of L=8 gates took about 55 us, and the block settled in 117 us at slow. A small nfet now charges each main bus until a detector on the bus switches it off, the precision mirrors use lighter L=4 fingers, and the low and sink level shifts run at 0.2 uA. The block alone settles in 51 us at slow.
+- **Level-shift sources widened the spread of Vc.** Uncascoded sources into the resistor nodes moved Vc with the rails through drain-voltage effects (139 to 144 mV spread over the corners). They are cascoded, which brings the spread to 114 to 118 mV.
+- **Clamp rails under load (open).** A 10 uA load moves a clamp rail by 88 to 113 mV, and five 2 pC pulses by 129 to 166 mV, against the 50 mV aimed for. The class-A followers run at 2 to 4 uA in subthreshold, where the thick devices' slope factor is about 2. A current-feedback follower would cut this about fivefold, but it needs a buffered reference node and is not built.
+
+## Well junction model
+
+- **Clamp rails held 4.3 V off after power-up.** In the startup bench at tt, clamp_high came to rest 4.29 V below vhigh and clamp_source 3.14 V below vmid, and the high input pfet and its clamp saw 4.3 V. No device carried the current that held the rails down. The PDK's pw2dn junction has a series resistance of 900e-12 per unit area, about 36 pohm at 25 um2, and the rounding at that internal node left a false conductance of about 1.5 uS from each clamp rail to ground, whose sign follows the pivot order. The p-well junctions of the two clamps now use a local diode model with the PDK's pw2dn parameters (corner parameters included) and no series resistance. Current and capacitance match the PDK's model at -20, 27 and 85 C. The ps2dn junctions keep the PDK's model, because every one of them has its anode on vss, where the same rounding error is a few pA.
+
+## Switches
+
+- **Switches too weak.** The first cut was sized for 35 mA at tt with 1 V of overdrive, but the overdrive at slow is Vc less the replica margin and the input drop, about 0.55 to 0.7 V. The high rise took 14.6 ns at slow and -20 C and 18.3 ns at slow and 85 C with the real bias. The PMOS cascodes went from 600 to 1200 um, the NMOS cascodes from 300 to 500 um, the input pfets from 240 to 624 um and the input nfets from 96 to 162 um, with the MIM couplers at 7.4 pF and the blocking diodes scaled with their cascodes. Each switch now peaks at 31.6 to 35.8 mA at slow and 85 C, and the slowest edge is 7.8 ns.
+- **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way.
+- **Enable edges kick the driver's first stage above vdd.** The enable edge couples through the first stage of each driver and pushed the sink driver's first-stage output to 1.951 V at ff. A stronger first stage made it worse (1.97 V), because its coupling grows with it. A larger second stage loads that node and brought it to 1.925 V. The low driver reached 1.948 V and has 50 fF of MIM on its first-stage output instead, so its delay is kept.
+- **Arm gate of the recharge shifter.** When `recharge` rose at the end of the burst, arm_stack went to 2.028 V at ff (vdd + 0.14 V) through the gate overlap of the series pfet, and off_enable to 1.98 V. Both nodes now carry 0.13 pF of MIM to their own rails.
+- **Wide thick devices.** The pfet_g5v0d10v5 model covers widths up to 1010 um. Through the PDK's start-up settings (ngbehavior=hsa) the model is chosen per finger, so W=1200 with 60 fingers is read correctly. A deck run without those settings finds no model.
