@@ -21,7 +21,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A clamp on the cascode gate rail pumps 1 to 2 fC per um of cascode width into that rail each period, 0.4 to 0.8 V over a burst, always weakening the cascode.
      - Function, swing and edge at slow
      - Clamps on their own rails and small. Gate rails carry only charge that sums to zero over a period, with decoupling for a kick under 10% of the overdrive and followers strong in the turn-on direction.
-     - ``burst`` prints every bias rail's largest excursion and its drift over the burst (``*_excursion_v``, ``*_drift_v``); ``bias_load`` kicks each rail. The eight-period run at the longest dead time is not yet made.
+     - ``burst`` prints every bias rail's largest excursion and its drift over the burst (``*_excursion_v``, ``*_drift_v``); ``bias_load`` kicks and loads each rail. The eight-period run at the longest dead time is not yet made.
    * - F3
      - A diode-connected g5v0d10v5 blocking diode sees 5.75 V gate-source, and a p+/n-well diode sends most of the source current to the substrate through its vertical PNP.
      - Thick-oxide Vgs, function on silicon, latch-up
@@ -56,7 +56,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A 200 MHz clock with real edges costs about 5,600 time points a microsecond, so start-up and power runs at every corner would exceed the CI budget.
      - CI time
      - The clock stops while the sequencer is idle, idle power comes from a clock-free transient, and start-up stops once the rails settle.
-     - ngspice CPU time of each bench is in its log; the wall time of CI is in the README.
+     - ``burst`` prints ngspice's transient points and analysis time (``timepoints``, ``analysis_time_s``); the wall time of CI is in the README.
    * - F10
      - A 35 ns dead time inside a 30 ns mid segment drops the sink's turn-on, and the sink diode then blocks about 9.8 V.
      - Sequence

@@ -256,6 +256,14 @@ def stress_figures(vectors, devices, diodes=()):
 DIODES = {"xdut.xmid.xmsd": "sink_diode", "xdut.xmid.xmod": "source_diode"}
 
 
+def pulser_devices(folder):
+    """Kit devices of the pulser instance, from the cells and the deck that the bench ran."""
+    netlists = [p for p in (folder / "cells.spice", folder / "run.sp") if p.exists()]
+    if not netlists:
+        raise MeasureError(f"no netlist (cells.spice, run.sp) in {folder}")
+    return spice_netlist.devices_of("\n".join(p.read_text() for p in netlists), "pulser")
+
+
 def run_cost(log_path):
     """ngspice's own count of transient time points and its analysis time, from rusage."""
     patterns = {"timepoints": r"^Transient timepoints\s*=\s*(\S+)",
@@ -284,8 +292,7 @@ def main(argv=None):
         raise MeasureError("rail values missing (SIGNOFF_VHIGH, SIGNOFF_VMID, SIGNOFF_VDD)")
     folder = Path(args.dir)
     vectors = rawfile.read(folder / "burst.raw")
-    text = "\n".join(p.read_text() for p in (folder / "cells.spice", folder / "run.sp") if p.exists())
-    devices = spice_netlist.devices_of(text, "pulser")
+    devices = pulser_devices(folder)
     figures = burst_figures(vectors, args.vhigh, args.vmid, args.vdd)
     figures.update(stress_figures(vectors, devices, DIODES))
     figures.update(run_cost(folder / "run.log"))

@@ -128,10 +128,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     files = case_files(folder)
-    netlists = [p for p in (folder / "cells.spice", folder / "run.sp") if p.exists()]
-    if not netlists:
-        raise MeasureError(f"no netlist (cells.spice, run.sp) in {folder}")
-    devices = spice_netlist.devices_of("\n".join(p.read_text() for p in netlists), "pulser")
+    devices = burst_measure.pulser_devices(folder)
     cases = ((case, rawfile.read(path)) for case, path in files.items())
     for name, value in startup_figures(cases, devices).items():
         print(f"{name} = {value:.6g}")
