@@ -89,7 +89,7 @@ make test
 
 ## Status
 
-`signoff run` ends `SIGNOFF OPEN`. Every row that has its bench is met at tt, slow and fast on the schematic. `.ci/run` took 329 s of wall time on 8 cores.
+`signoff run` ends `SIGNOFF OPEN`. Every row that has its bench is met at tt, slow and fast on the schematic. `.ci/run` took 317 s of wall time on 8 cores.
 
 The following are not built yet, and each is listed in `signoff/pending`:
 - the Python model of level errors and edge asymmetry, so the HD2 rows and the model's agreement with the transistors are not measured;
