@@ -3,7 +3,7 @@
 * DRIVER
 * inverting, so a high enable pulls the shifted gate down from vhigh
 XMDN drive high_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM in about 0.2 ns
-XMDP drive high_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
+XMDP drive high_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet, for equal drive edges
 
 * LEVEL SHIFTER
 * MIM about ten times the input gate, so the gate moves about 0.9 vdd
@@ -17,7 +17,7 @@ XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 a
 
 * CLAMP
 * p-well on clamp_high inside a deep n-well on vhigh
-XMCL drain gate clamp_high clamp_high sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMCL drain gate clamp_high clamp_high sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum size, holds the off drain against leakage only
 DPW clamp_high vhigh pw_dnw area=25 pj=20
 XDNW vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32
 

@@ -1,10 +1,10 @@
 .subckt mid_switch mid_sink_on mid_source_on charge_sink charge_source_n clamp_sink gate_sink clamp_source gate_source out vmid vdd vss
 
 * SINK DRIVER
-XMSDN1 sink_drive_n mid_sink_on vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMSDP1 sink_drive_n mid_sink_on vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSDN1 sink_drive_n mid_sink_on vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; first stage, small so the enable pin sees little load
+XMSDP1 sink_drive_n mid_sink_on vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twice the nfet
 XMSDN2 sink_drive sink_drive_n vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; also loads sink_drive_n, which damps the bump the enable edge couples onto it
-XMSDP2 sink_drive sink_drive_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
+XMSDP2 sink_drive sink_drive_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet
 
 * SINK LEVEL SHIFTER
 XCS sink_drive sink_gate sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF, twelve times the input gate
@@ -15,7 +15,7 @@ XMSCH sink_gate charge_sink vmid vmid sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 as=
 XMSIN sink_drain sink_gate vmid vmid sky130_fd_pr__nfet_01v8 W=162 L=0.15 nf=27 as=46.98 ad=46.98 ps=339.7 pd=339.7 ; 0.25 V at 32 mA, slow and hot
 
 * SINK CLAMP
-XMSCL sink_drain sink_gate clamp_sink clamp_sink sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMSCL sink_drain sink_gate clamp_sink clamp_sink sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum size, holds the off drain against leakage only
 
 * SINK CASCODE
 * p-well on vmid, so the cascode has no body effect
@@ -29,7 +29,7 @@ XSDNW vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
 * SOURCE DRIVER
 * inverting, so a high enable pulls the shifted gate down from vmid
 XMODN source_drive mid_source_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM
-XMODP source_drive mid_source_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
+XMODP source_drive mid_source_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet
 
 * SOURCE LEVEL SHIFTER
 XCO source_drive source_gate sky130_fd_pr__cap_mim_m3_1 W=61 L=61 ; 7.4 pF
@@ -40,7 +40,7 @@ XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf
 
 * SOURCE CLAMP
 * p-well on clamp_source inside the block's deep n-well on vmid
-XMOCL source_drain source_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOCL source_drain source_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum size, holds the off drain against leakage only
 DOPW clamp_source vmid pw_dnw area=25 pj=20
 
 * SOURCE CASCODE
@@ -48,7 +48,7 @@ XMOCAS source_cascode gate_source source_drain vmid sky130_fd_pr__pfet_g5v0d10v5
 
 * SOURCE BLOCKING DIODE
 * anode on the cascode drain, cathode on out
-XMOD out source_cascode source_cascode source_cascode sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100
+XMOD out source_cascode source_cascode source_cascode sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100 ; as the sink diode
 XODNW vss source_cascode sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
 
 * BLOCK DEEP N-WELL

@@ -37,3 +37,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Enable edges kick the driver's first stage above vdd.** The enable edge couples through the first stage of each driver and pushed the sink driver's first-stage output to 1.951 V at ff. A stronger first stage made it worse (1.97 V), because its coupling grows with it. A larger second stage loads that node and brought it to 1.925 V. The low driver reached 1.948 V and has 50 fF of MIM on its first-stage output instead, so its delay is kept.
 - **Arm gate of the recharge shifter.** When `recharge` rose at the end of the burst, arm_stack went to 2.028 V at ff (vdd + 0.14 V) through the gate overlap of the series pfet, and off_enable to 1.98 V. Both nodes now carry 0.13 pF of MIM to their own rails.
 - **Wide thick devices.** The pfet_g5v0d10v5 model covers widths up to 1010 um. Through the PDK's start-up settings (ngbehavior=hsa) the model is chosen per finger, so W=1200 with 60 fingers is read correctly. A deck run without those settings finds no model.
+
+## Idle output
+
+- **Idle output off vmid (open).** Between bursts the bleeder (about 200 kohm) does not hold the output at vmid against the off switches' leakage. At the end of the startup runs the output rests at 4.53 V at slow, 4.76 V at tt and 5.71 to 5.75 V at fast (vmid 5.25 V there), about 2.4 uA net at fast. The opening mid segment pulls it to vmid before the first edge, so no row is affected, but a lower bleeder resistance or less cascode leakage would be needed to hold the idle level.
