@@ -1,11 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl burst bench unit test clean
+.PHONY: all rtl layout burst bench unit test clean
 
-all: rtl
+all: rtl layout
 
 # RTL
 build/rtl/tx_sequencer.vvp: rtl/tx_sequencer.sv
@@ -13,6 +14,15 @@ build/rtl/tx_sequencer.vvp: rtl/tx_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 rtl: build/rtl/tx_sequencer.vvp
+
+# LAYOUT
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
+layout: $(LAYOUTS)
 
 # BURST AT ONE CORNER, WITH ITS WAVEFORM
 burst: rtl
@@ -27,7 +37,7 @@ bench: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
 	    tail -n 1 build/$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \

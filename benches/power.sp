@@ -18,6 +18,7 @@ Xsequencer start_level vdd_logic 0 high_on mid_sink_on mid_source_on low_on rech
 * The pulser's own netlist, with a 0 V source in each supply pin of each block, so that idle
 * current is booked to the block that draws it and an offset that no block carries stands out.
 xhigh high_on charge_high_n clamp_high gate_high out vhigh_high vdd_high 0 high_switch
+xhigh_wells clamp_high vhigh_high 0 high_switch_wells
 xlow low_on clamp_low gate_low out vdd_low 0 low_switch
 xmid mid_sink_on mid_source_on charge_sink charge_source_n clamp_sink gate_sink clamp_source gate_source out vmid_mid vdd_mid 0 mid_switch
 xbias clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh_bias vmid_bias vdd_bias 0 cascode_bias

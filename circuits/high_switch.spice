@@ -16,21 +16,10 @@ XMCH gate charge_high_n vhigh vhigh sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 as=2.
 XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 ad=181 ps=1308 pd=1308 ; 0.25 V at 35 mA, slow and hot
 
 * CLAMP
-* p-well on clamp_high inside a deep n-well on vhigh
+* p-well on clamp_high inside a deep n-well on vhigh; its junctions are in the pulser netlist
 XMCL drain gate clamp_high clamp_high sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum size, holds the off drain against leakage only
-DPW clamp_high vhigh pw_dnw area=25 pj=20
-XDNW vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32
 
 * CASCODE
 XMCAS out gate_high drain vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1200 L=0.5 nf=60 as=600 ad=600 ps=2520 pd=2520 ; 35 mA at slow and hot, 20 um fingers as the bias replica
-
-* WELL JUNCTION MODEL
-* The kit's pw2dn junction without its series resistance. The kit's rs of 900e-12 comes to about
-* 36 pohm at this area, and rounding at that internal node leaves a false conductance of a few uS
-* from the clamp rail to ground, which held the rail about 4.3 V off after power-up.
-.model pw_dnw d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
-+ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 ik={2.08e-9/1e-12}
-+ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3 tref=30 gap1=0.000473 gap2=1110
 
 .ends high_switch
