@@ -1,5 +1,5 @@
 .subckt sequencer_drive start vdd_logic vss high_on mid_sink_on mid_source_on low_on recharge
-+ dead_time=2 high_low_width=14 mid_width=6
++ dead_time=2 high_low_width=14 mid_width=6 periods=4
 
 * SETTINGS
 * One DC level a bit, so the settings stay subcircuit parameters.
@@ -18,9 +18,14 @@ Vmid2 mid2 vss {floor(mid_width/4) - 2*floor(mid_width/8)}
 Vmid3 mid3 vss {floor(mid_width/8) - 2*floor(mid_width/16)}
 Vmid4 mid4 vss {floor(mid_width/16) - 2*floor(mid_width/32)}
 Vmid5 mid5 vss {floor(mid_width/32) - 2*floor(mid_width/64)}
-Asettings [vss dead2 dead1 dead0 wide5 wide4 wide3 wide2 wide1 wide0 mid5 mid4 mid3 mid2 mid1 mid0]
+Vperiods0 periods0 vss {floor(periods/1) - 2*floor(periods/2)}
+Vperiods1 periods1 vss {floor(periods/2) - 2*floor(periods/4)}
+Vperiods2 periods2 vss {floor(periods/4) - 2*floor(periods/8)}
+Vperiods3 periods3 vss {floor(periods/8) - 2*floor(periods/16)}
+Asettings [vss dead2 dead1 dead0 wide5 wide4 wide3 wide2 wide1 wide0 mid5 mid4 mid3 mid2 mid1 mid0
++ periods3 periods2 periods1 periods0]
 + [abort_d dead2_d dead1_d dead0_d wide5_d wide4_d wide3_d wide2_d wide1_d wide0_d
-+ mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d] setting_bridge
++ mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d periods3_d periods2_d periods1_d periods0_d] setting_bridge
 .model setting_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 
 * RESET
@@ -53,7 +58,7 @@ Aclock_adc [clock_analog] [clock_d] input_bridge
 * A vector port takes its most significant bit first.
 Asequencer [clock_d rst_n_d start_d abort_d dead2_d dead1_d dead0_d
 + wide5_d wide4_d wide3_d wide2_d wide1_d wide0_d
-+ mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d]
++ mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d periods3_d periods2_d periods1_d periods0_d]
 + [high_d sink_d source_d low_d recharge_raw_d busy_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tx_sequencer.vvp"] delay=1p
 

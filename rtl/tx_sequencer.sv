@@ -3,8 +3,7 @@
 
 module tx_sequencer #(
     parameter int ARM_CLOCKS  = 40,  // recharge fall to first enable edge
-    parameter int HOLD_CLOCKS = 600, // closing mid hold
-    parameter int PERIODS     = 4
+    parameter int HOLD_CLOCKS = 600  // closing mid hold
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,6 +12,7 @@ module tx_sequencer #(
     input  logic [2:0] dead_time,      // clocks
     input  logic [5:0] high_low_width, // clocks
     input  logic [5:0] mid_width,      // clocks
+    input  logic [3:0] periods,        // burst length, 0 taken as 1
     output logic       high_on,
     output logic       mid_sink_on,
     output logic       mid_source_on,
@@ -42,7 +42,7 @@ module tx_sequencer #(
     state_t   state;
     segment_t segment;
     logic [9:0] count;
-    logic [1:0] period;
+    logic [3:0] period;
 
     // INPUT SYNCHRONISERS
     logic [2:0] start_sync;
@@ -81,17 +81,24 @@ module tx_sequencer #(
             dead_limited = shortest - 6'd1;
     end
 
+    logic [3:0] last_period;
+
+    assign last_period = (periods == 4'd0) ? 4'd0 : periods - 4'd1;
+
     logic [5:0] dead, high_low, mid;  // held for the whole burst
+    logic [3:0] final_period;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dead     <= 6'd1;
-            high_low <= 6'd2;
-            mid      <= 6'd2;
+            dead         <= 6'd1;
+            high_low     <= 6'd2;
+            mid          <= 6'd2;
+            final_period <= '0;
         end else if (state == IDLE && launch) begin
-            dead     <= dead_limited;
-            high_low <= high_low_limited;
-            mid      <= mid_limited;
+            dead         <= dead_limited;
+            high_low     <= high_low_limited;
+            mid          <= mid_limited;
+            final_period <= last_period;
         end
     end
 
@@ -170,10 +177,10 @@ module tx_sequencer #(
                                 segment <= MID_AFTER_LOW;
                             end
                             default: begin
-                                if (period == 2'(PERIODS - 1)) begin
+                                if (period == final_period) begin
                                     state <= HOLD;
                                 end else begin
-                                    period      <= period + 2'd1;
+                                    period      <= period + 4'd1;
                                     mid_sink_on <= 1'b0;
                                     segment     <= HIGH;
                                 end

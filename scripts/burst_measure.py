@@ -77,8 +77,8 @@ def enable_edges(vectors, vdd):
     return edges
 
 
-def segments_of(edges):
-    """Breaking edges that open the 4 x 4 segments, and the opening mid segment."""
+def segments_of(edges, periods=PERIODS):
+    """Breaking edges that open the periods x 4 segments, and the opening mid segment."""
     rising = {name: [t for t, n, up in edges if n == name and up] for name in ENABLES}
     if not rising["mid_sink_on"] or not rising["mid_source_on"]:
         raise MeasureError("no opening mid segment")
@@ -91,12 +91,12 @@ def segments_of(edges):
         made = [t for t in rising[maker] if t >= when]
         segments.append({"start": when, "kind": kind, "maker": maker,
                          "made": made[0] if made else None})
-    order = ["high", "mid", "low", "mid"] * PERIODS
+    order = ["high", "mid", "low", "mid"] * periods
     # after the last period only the closing falls of sink and source may follow,
     # and they make no segment: a switch turning on after them is a longer burst
     if (len(segments) < len(order) or [s["kind"] for s in segments[:len(order)]] != order
             or any(s["made"] is not None for s in segments[len(order):])):
-        raise MeasureError(f"enable sequence is not {PERIODS} periods of high, mid, low, mid")
+        raise MeasureError(f"enable sequence is not {periods} periods of high, mid, low, mid")
     segments = segments[:len(order)]
     for this, following in zip(segments, segments[1:]):
         this["end"] = following["start"]
@@ -120,11 +120,11 @@ def window_mean(time, values, start, stop):
     return float(area / (stop - start))
 
 
-def burst_figures(vectors, vhigh, vmid, vdd):
+def burst_figures(vectors, vhigh, vmid, vdd, periods=PERIODS):
     time = vector(vectors, "time")
     out = vector(vectors, "out")
     edges = enable_edges(vectors, vdd)
-    opening, segments = segments_of(edges)
+    opening, segments = segments_of(edges, periods)
     targets = {"high": vhigh, "mid": vmid, "low": 0.0}
 
     # PLATEAUS
@@ -287,13 +287,14 @@ def main(argv=None):
     parser.add_argument("--vhigh", type=float, default=os.environ.get("SIGNOFF_VHIGH"))
     parser.add_argument("--vmid", type=float, default=os.environ.get("SIGNOFF_VMID"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--periods", type=int, default=PERIODS)
     args = parser.parse_args(argv)
     if None in (args.vhigh, args.vmid, args.vdd):
         raise MeasureError("rail values missing (SIGNOFF_VHIGH, SIGNOFF_VMID, SIGNOFF_VDD)")
     folder = Path(args.dir)
     vectors = rawfile.read(folder / "burst.raw")
     devices = pulser_devices(folder)
-    figures = burst_figures(vectors, args.vhigh, args.vmid, args.vdd)
+    figures = burst_figures(vectors, args.vhigh, args.vmid, args.vdd, args.periods)
     figures.update(stress_figures(vectors, devices, DIODES))
     figures.update(run_cost(folder / "run.log"))
     for name, value in figures.items():

@@ -312,6 +312,20 @@ def test_command_line_fails_on_an_unknown_subcircuit(tmp_path):
     assert result.returncode != 0 and "unknown subcircuit hi_switch" in result.stderr
 
 
+def test_eight_periods_are_measured_when_asked_for():
+    figures = burst_figures(Burst(periods=8).vectors(), VHIGH, VMID, VDD, periods=8)
+    assert figures["plateaus"] == 32
+
+
+def test_command_line_takes_the_period_count(tmp_path):
+    folder = bench_dir(tmp_path, burst=Burst(periods=8))
+    result = run_script("burst_measure.py", "--periods", "8", env={"SIGNOFF_DIR": str(folder), **RAILS})
+    assert result.returncode == 0, result.stderr
+    assert "plateaus = 32" in result.stdout
+    result = run_script("burst_measure.py", env={"SIGNOFF_DIR": str(folder), **RAILS})
+    assert result.returncode != 0 and "4 periods" in result.stderr
+
+
 def test_command_line_fails_on_a_burst_of_three_periods(tmp_path):
     folder = bench_dir(tmp_path, burst=Burst(periods=3))
     result = run_script("burst_measure.py", env={"SIGNOFF_DIR": str(folder), **RAILS})

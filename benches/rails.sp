@@ -1,0 +1,36 @@
+* Zanthra bias rails over a long burst: eight periods of equal 50 ns segments at the longest dead time
+
+.include circuits/pulser.spice
+.include benches/sequencer_drive.inc
+
+* SUPPLIES
+* vpulser feeds the pulser's own 1.8 V pins, so its current is the switching charge
+Vhigh vhigh 0 {vhigh}
+Vmid vmid 0 {vmid}
+Vpulser vdd_pulser 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* SEQUENCER
+* start rises once, after the operating point has settled
+Vstart start_level 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0)
+Xsequencer start_level vdd_logic 0 high_on mid_sink_on mid_source_on low_on recharge sequencer_drive
++ dead_time=5 high_low_width=10 mid_width=10 periods=8
+
+* PULSER
+Xdut high_on mid_sink_on mid_source_on low_on recharge out vhigh vmid vdd_pulser 0 pulser
+
+* PIEZO
+* Butterworth-Van Dyke: 50 pF clamped, 500 ohm, 5 pF, 203 uH motional, 5 MHz series resonance
+Cclamped out 0 50p
+Rmotional out motional_a 500
+Cmotional motional_a motional_b 5p
+Lmotional motional_b 0 203u
+
+.control
+set num_threads=1
+save all
+tran 0.1n 7.2u 0 0.5n
+write burst.raw
+rusage trantime tranpoints
+.endc
+.end
