@@ -1,10 +1,9 @@
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl layout burst bench unit test clean
+.PHONY: all rtl layout burst bench unit test clean crossings
 
 all: rtl layout
 
@@ -20,7 +19,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) $< $@
+	$(PYTHON) $< $@
 
 layout: $(LAYOUTS)
 
@@ -46,3 +45,34 @@ test: rtl layout unit
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI. A run that fails is recorded in its log with the exit status, and the make goes on.
+# Release rawfiles are about 250 MB each and every figure is taken from them at once, so they are dropped.
+CROSSING_CORNERS := slow_cold,slow_hot,fast_cold_high,fast_hot_low,split_wide,split_narrow,slow_passives_low,fast_passives_high
+# the fourth period starts at 1143.5 ns: one pulse 12.5 ns into each eighth of it
+CROSSING_PHASES := 1.156e-6,1.181e-6,1.206e-6,1.231e-6,1.256e-6,1.281e-6,1.306e-6,1.331e-6
+CROSSING_SIM := signoff sim crossings/zanthra.toml --samples 0 -j 3
+
+crossings: rtl
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(CROSSING_SIM) burst droop bias --corner $(CROSSING_CORNERS) --out build/crossings/blocks \
+	    > build/crossings/blocks.log 2>&1; echo "exit status $$?" >> build/crossings/blocks.log
+	for bench in high_switch_step low_switch_step; do \
+	    if [ -f benches/$$bench.sp ]; then \
+	        $(CROSSING_SIM) $$bench --schematic --corner $(CROSSING_CORNERS) --out build/crossings/$$bench \
+	            > build/crossings/$$bench.log 2>&1; echo "exit status $$?" >> build/crossings/$$bench.log; \
+	    else \
+	        echo "benches/$$bench.sp does not exist" > build/crossings/$$bench.log; \
+	    fi; \
+	done
+	for kind in abort reset; do \
+	    $(CROSSING_SIM) release --corner slow,fast --at $${kind}_at=$(CROSSING_PHASES) --out build/crossings/$$kind \
+	        > build/crossings/$$kind.log 2>&1; echo "exit status $$?" >> build/crossings/$$kind.log; \
+	    rm -f build/crossings/$$kind/spec/release/*/release.raw; \
+	done
+	$(CROSSING_SIM) droop_hold --corner fast --out build/crossings/droop_hold \
+	    > build/crossings/droop_hold.log 2>&1; echo "exit status $$?" >> build/crossings/droop_hold.log
+	$(PYTHON) scripts/crossings_table.py build/crossings -o build/crossings/tables.md
+	cat build/crossings/tables.md

@@ -31,8 +31,8 @@ CWCO charge_source_n vss 20f
 * Magic extracts no well diodes, so the clamp p-well and its deep n-well are kept out of the
 * drawn block and added here, where the schematic and the extracted netlist both get them.
 .subckt high_switch_wells clamp_high vhigh vss
-DPW clamp_high vhigh pw_dnw area=25 pj=20
-XDNW vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32
+DPW clamp_high vhigh pw_dnw area=6.5 pj=10.2
+XDNW vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=21.25 perim=18.44
 
 * The kit's pw2dn junction without its series resistance. The kit's rs of 900e-12 comes to about
 * 36 pohm at this area, and rounding at that internal node leaves a false conductance of a few uS

@@ -241,9 +241,12 @@ def stress_figures(vectors, devices, diodes=()):
     hv_vgs = hv_vds = 0.0
     figures = {}
     for device in high:
-        drain, gate, source = (net_voltage(vectors, n) for n in device.nets[:3])
+        # An extracted finger has drain and source in either order, so the source is taken
+        # as the diffusion that is conducting as one: the lower for an nfet, the higher for a pfet.
+        first, gate, second = (net_voltage(vectors, n) for n in device.nets[:3])
+        source = np.maximum(first, second) if device.is_p_type else np.minimum(first, second)
         vgs = float(np.max(np.abs(gate - source)))
-        vds = float(np.max(np.abs(drain - source)))
+        vds = float(np.max(np.abs(first - second)))
         hv_vgs, hv_vds = max(hv_vgs, vgs), max(hv_vds, vds)
         if device.name in diodes:
             label = diodes[device.name]

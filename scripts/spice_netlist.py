@@ -27,6 +27,10 @@ class Device:
     def is_high_voltage(self):
         return bool(HIGH_VOLTAGE.match(self.model))
 
+    @property
+    def is_p_type(self):
+        return self.model.startswith(KIT_PREFIX + "pfet")
+
 
 def logical_lines(text):
     lines = []

@@ -205,7 +205,7 @@ LV = [Device("x1", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"]),        # 1.
       Device("x3", "sky130_fd_pr__nfet_01v8_lvt", ["b", "a", "b", "a"])]    # 1.2 and 0.6 V
 HV = [Device("x4", "sky130_fd_pr__nfet_g5v0d10v5", ["d", "g", "s", "0"]),   # Vgs 4, Vds 6
       Device("x5", "sky130_fd_pr__pfet_g5v0d10v5", ["s", "s", "s", "d"]),   # 0, 0
-      Device("x6", "sky130_fd_pr__pfet_g5v0d10v5", ["g", "s", "a", "0"])]   # Vgs 9, Vds 5 (Vgd 5)
+      Device("x6", "sky130_fd_pr__nfet_g5v0d10v5", ["g", "s", "a", "0"])]   # Vgs 9 to a, Vds 5
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -221,6 +221,24 @@ def test_thick_oxide_vgs_is_gate_to_source_not_drain():
     assert f["probe_vgs_v"] == pytest.approx(4.0)
     assert f["probe_vds_v"] == pytest.approx(6.0)
     assert f["hv_vgs_v"] == pytest.approx(4.0) and f["hv_vds_v"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("device", HV)
+def test_thick_oxide_figures_do_not_depend_on_the_drain_source_order(device):
+    swapped = Device(device.name, device.model, [device.nets[2], device.nets[1], device.nets[0], device.nets[3]])
+    labels = {device.name: "probe"}
+    assert (stress_figures(stress_vectors(), [LV[0], swapped], labels)
+            == stress_figures(stress_vectors(), [LV[0], device], labels))
+
+
+def test_thick_oxide_source_is_the_conducting_side():
+    # gate 3..5 V between a at 0..1.2 V and g at 3..5 V: the nfet's source is a, the pfet's is g
+    nfet = Device("xn", "sky130_fd_pr__nfet_g5v0d10v5", ["g", "s", "a", "0"])
+    pfet = Device("xp", "sky130_fd_pr__pfet_g5v0d10v5", ["g", "s", "a", "0"])
+    figures = stress_figures(stress_vectors(), [LV[0], nfet, pfet], {"xn": "n", "xp": "p"})
+    assert figures["n_vgs_v"] == pytest.approx(9.0)
+    assert figures["p_vgs_v"] == pytest.approx(4.0)
+    assert figures["n_vds_v"] == figures["p_vds_v"] == pytest.approx(5.0)
 
 
 def test_stress_needs_both_kinds_and_every_net():
@@ -269,8 +287,8 @@ def test_command_line_prints_every_figure(tmp_path):
     assert f["charge_pc"] == pytest.approx(1.35, abs=1e-5)
     # xmin: drain on gate_high + 2 V (8.4 V), gate 0.1 to 0.4 V below, vhigh 10 V
     assert f["lv_stress_v"] == pytest.approx(10.0 - 8.0, abs=1e-5)
-    assert f["hv_vgs_v"] == pytest.approx(2.0, abs=1e-5)
-    # xmcas: out swings 0..10 V against its source at 8.4 V
+    # xmcas: gate 6.4 V, drain node 8.4 V, out 0 to 10 V; above 8.4 V out is the source
+    assert f["hv_vgs_v"] == pytest.approx(10.0 - 6.4, abs=1e-5)
     assert f["hv_vds_v"] == pytest.approx(8.4, abs=1e-5)
     assert {"rail_excursion_v", "delay_low_ns", "cascode_vgs_sink_v"} <= set(f)
     assert f["timepoints"] == 41000 and f["analysis_time_s"] == pytest.approx(80.5)

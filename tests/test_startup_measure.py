@@ -17,7 +17,7 @@ SUPPLY_FINAL = {"vhigh": 10.0, "vmid": 5.0, "vdd": 1.8}
 
 CELLS = """\
 .subckt cascode d g s
-XMHV d g s 0 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
+XMHV d g s 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
 .ends cascode
 .subckt pulser high_on mid_sink_on mid_source_on low_on recharge out vhigh vmid vdd vss
 XMLV lvd lvg vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
