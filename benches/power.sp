@@ -1,5 +1,7 @@
 * Zanthra average power at the 5 kHz burst rate
 
+* the pulser netlist holds high_switch_wells
+.include circuits/pulser.spice
 .include benches/sequencer_drive.inc
 
 * SUPPLIES

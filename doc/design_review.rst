@@ -21,7 +21,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A clamp on the cascode gate rail pumps 1 to 2 fC per um of cascode width into that rail each period, 0.4 to 0.8 V over a burst, always weakening the cascode.
      - Function, swing and edge at slow
      - Clamps on their own rails and small. Gate rails carry only charge that sums to zero over a period, with decoupling for a kick under 10% of the overdrive and followers strong in the turn-on direction.
-     - ``burst`` prints every bias rail's largest excursion and its drift over the burst (``*_excursion_v``, ``*_drift_v``); ``bias_load`` kicks and loads each rail. The eight-period run at the longest dead time is not yet made.
+     - ``burst`` prints every bias rail's largest excursion and its drift over the burst (``*_excursion_v``, ``*_drift_v``); ``bias_load`` kicks and loads each rail. ``rails`` runs eight periods of 50 ns segments at the 25 ns dead time (``make bench BENCH=rails CORNER=slow``, schematic, no row). At slow and -20 C the largest excursion was 126 mV (clamp_source) and the largest drift 87 mV; at fast and 85 C, 141 mV (clamp_high) and 65 mV. The gate rails moved at most 92 mV, under 10% of the cascode overdrive.
    * - F3
      - A diode-connected g5v0d10v5 blocking diode sees 5.75 V gate-source, and a p+/n-well diode sends most of the source current to the substrate through its vertical PNP.
      - Thick-oxide Vgs, function on silicon, latch-up

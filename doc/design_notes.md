@@ -41,3 +41,9 @@ Each failure met while building the pulser is kept here with its cause and its f
 ## Idle output
 
 - **Idle output off vmid (open).** Between bursts the bleeder (about 200 kohm) does not hold the output at vmid against the off switches' leakage. At the end of the startup runs the output rests at 4.53 V at slow, 4.76 V at tt and 5.71 to 5.75 V at fast (vmid 5.25 V there), about 2.4 uA net at fast. The opening mid segment pulls it to vmid before the first edge, so no row is affected, but a lower bleeder resistance or less cascode leakage would be needed to hold the idle level.
+
+## Layout and extraction
+
+- **Well junctions in the drawn block.** Magic extracts no well diodes, so the clamp p-well and deep n-well junctions of the high switch could not stay in its schematic, which must match the layout. They moved to the pulser netlist as `high_switch_wells`, with the drawn areas (p-well 6.5 um2 and 10.2 um, deep n-well 21.25 um2 and 18.44 um) in place of the estimates (25 and 64 um2).
+- **Thick-oxide Vgs of 7.68 V after extraction.** The first burst with the extracted high switch reported 7.68 V gate-source on a cascode at tt. Magic writes each finger with its drain and source in either order, and the measurement took the source from the pin order, so for half the fingers it read gate to output. The measurement now takes the source as the conducting side (the lower diffusion of an nfet, the higher of a pfet), and a test holds the figures equal with the two pins swapped. With the schematic's pin order the figures are unchanged.
+- **Charge per transition at fast.** With both switches extracted the burst at fast draws 1.48 pC per transition against 1.27 pC on the schematic and the 1.5 pC limit (`signoff sim ... burst --corner fast`). Magic finds 0.32 pF of fringe between the MIM plates and about 0.11 pF from the high gate strap to vss and vhigh, and each adds to the charge that the driver moves. The margin is thin and is listed as such.
