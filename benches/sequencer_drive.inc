@@ -1,5 +1,5 @@
 .subckt sequencer_drive start vdd_logic vss high_on mid_sink_on mid_source_on low_on recharge
-+ dead_time=2 high_low_width=14 mid_width=6 periods=4
++ dead_time=2 high_low_width=14 mid_width=6 periods=4 abort_at=1 reset_at=1
 
 * SETTINGS
 * One DC level a bit, so the settings stay subcircuit parameters.
@@ -22,9 +22,9 @@ Vperiods0 periods0 vss {floor(periods/1) - 2*floor(periods/2)}
 Vperiods1 periods1 vss {floor(periods/2) - 2*floor(periods/4)}
 Vperiods2 periods2 vss {floor(periods/4) - 2*floor(periods/8)}
 Vperiods3 periods3 vss {floor(periods/8) - 2*floor(periods/16)}
-Asettings [vss dead2 dead1 dead0 wide5 wide4 wide3 wide2 wide1 wide0 mid5 mid4 mid3 mid2 mid1 mid0
+Asettings [dead2 dead1 dead0 wide5 wide4 wide3 wide2 wide1 wide0 mid5 mid4 mid3 mid2 mid1 mid0
 + periods3 periods2 periods1 periods0]
-+ [abort_d dead2_d dead1_d dead0_d wide5_d wide4_d wide3_d wide2_d wide1_d wide0_d
++ [dead2_d dead1_d dead0_d wide5_d wide4_d wide3_d wide2_d wide1_d wide0_d
 + mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d periods3_d periods2_d periods1_d periods0_d] setting_bridge
 .model setting_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 
@@ -32,11 +32,23 @@ Asettings [vss dead2 dead1 dead0 wide5 wide4 wide3 wide2 wide1 wide0 mid5 mid4 m
 * d_cosim starts the sequencer with its inputs at 0 before any process runs,
 * so a reset that is low from the start is never seen. rst_n is therefore
 * high at the operating point, low from 10 ps and released at 1 ns, and
-* power_on holds recharge high until the release.
-Vreset reset_level vss pwl(0 1 10p 1 11p 0 1n 0 1.001n 1)
+* power_on holds recharge high until the release. A second 20 ns reset
+* pulse comes at reset_at, by default beyond every run.
+Vreset reset_level vss pwl(0 1 10p 1 11p 0 1n 0 1.001n 1
++ {reset_at} 1 {reset_at+1e-12} 0 {reset_at+20e-9} 0 {reset_at+20.001e-9} 1)
 Vpower_on power_on_level vss pwl(0 1 1n 1 1.001n 0)
 Areset [reset_level power_on_level start] [rst_n_d power_on_d start_d] input_bridge
 .model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
+
+* ABORT
+* A 20 ns pulse at abort_at, timed from the fall of power_on_d at 1.002 ns. It is made in the
+* digital domain, so the default of 1 s, beyond every run, leaves the analog solution unchanged.
+Aabort_rise power_on_d abort_rise abort_rise_delay
+.model abort_rise_delay d_inverter rise_delay={abort_at-1.002e-9} fall_delay=1p
+Aabort_fall power_on_d abort_fall abort_fall_delay
+.model abort_fall_delay d_inverter rise_delay={abort_at+20e-9-1.002e-9} fall_delay=1p
+Aabort [abort_rise ~abort_fall] abort_d abort_and
+.model abort_and d_and rise_delay=1p fall_delay=1p
 
 * GATED CLOCK
 * A NAND ring with 2.5 ns of loop delay gives exactly 200 MHz while start or

@@ -26,12 +26,12 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A diode-connected g5v0d10v5 blocking diode sees 5.75 V gate-source, and a p+/n-well diode sends most of the source current to the substrate through its vertical PNP.
      - Thick-oxide Vgs, function on silicon, latch-up
      - Gate-shorted nfet_g5v0d10v5 in its own deep n-well, with gate, source, p-well and deep n-well on the anode. It blocks on its drain-source rating.
-     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``). Reverse recovery is not modelled by the PDK and is not simulated.
+     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``), at fast in CI and at both rail crossings in ``make crossings`` (doc/crossings.md, schematic). Vgs stays 0 and Vds reaches 5.75 V. Reverse recovery is not modelled by the PDK and is not simulated.
    * - F4
      - Releasing the load after a short closing segment lets it ring up to 3.9 V beyond a rail, and the clamp pfet of the low switch then sees 2.05 to 2.2 V.
      - Thin-oxide stress, latch-up
      - Every burst and every abort end with a 3 us closing mid hold. The clamp offset stays near 1.3 V.
-     - ``burst`` runs the hold and a 2 us tail, with the stress figures over the whole run. The release at eight phases of the fourth period is not yet run.
+     - ``burst`` runs the hold and a 2 us tail, with the stress figures over the whole run. ``make crossings`` runs an abort and a sequencer reset at eight phases of the fourth period at slow and fast (``release`` bench, schematic, doc/crossings.md). After a reset the output went at most 0.81 V beyond a rail and the worst 1.8 V device saw 1.923 V.
    * - F5
      - Rails ramping together leave the high gate of the level shifter unprotected for 3 to 5 us, and 9.5 V source-to-gate if vhigh comes first.
      - Start-up stress, latch-up
@@ -41,12 +41,12 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A resistor tap between vmid and vhigh gives 1.84 V or 1.36 V above vmid at the two rail crossings.
      - Thin-oxide stress at one crossing, edge at the other
      - Every offset is a current times a res_xhigh_po hung from its own reference rail.
-     - ``bias`` prints each offset at tt, slow and fast. The four rail crossings are not yet run.
+     - ``bias`` prints each offset at tt, slow and fast, and ``make crossings`` at the eight crossings, both rail splits included (schematic, doc/crossings.md). The clamp offsets stay between 1.16 and 1.39 V.
    * - F7
      - A recharge ending inside the shifter's release time pulls back the first edge, and the gate overshoots its rail by up to 0.6 V.
      - Thin-oxide stress
      - At least 200 ns from the fall of ``recharge`` to the first edge (the sequencer waits 40 clocks).
-     - ``burst`` stress figures. A self-checking sequencer bench is not yet written.
+     - ``burst`` stress figures. ``make crossings`` holds every enable on for 100 us at fast and 85 C and then releases it (``droop_hold``, schematic): the gates drift at most 2.3 mV and land at most 33 mV beyond their rail. A self-checking sequencer bench is not yet written.
    * - F8
      - Unequal rails and PMOS/NMOS edge skew each cost several dB of HD2, so the budget was short at the rail crossings and at the fast corner.
      - HD2 at rail crossings and at fast
