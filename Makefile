@@ -24,12 +24,12 @@ build/gds/%.gds: layout/%.py
 layout: $(LAYOUTS)
 
 # BURST AT ONE CORNER, WITH ITS WAVEFORM
-burst: rtl
+burst: rtl layout
 	signoff sim signoff/zanthra.toml burst --corner $(CORNER) --samples 0 --at temp=$(if $(filter slow,$(CORNER)),-20,$(if $(filter fast,$(CORNER)),85,27)) --out build/burst_$(CORNER)
 	$(PYTHON) scripts/plot_burst.py build/burst_$(CORNER)/spec/burst/$(CORNER)*/burst.raw -o build/burst_$(CORNER).png
 
 # ANY BENCH AT ANY CORNER
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/zanthra.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/bench_$(BENCH)_$(CORNER)
 
 # TESTS

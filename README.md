@@ -25,53 +25,72 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 | diode-steered mid-level switch (sink and source branches) | `circuits/mid_switch.spice` |
 | cascode bias generator | `circuits/cascode_bias.spice` |
 | recharge shifter with rail-good sense | `circuits/recharge_shifter.spice` |
-| top level, bleeder and estimated wire loads | `circuits/pulser.spice` |
+| top level, bleeder, estimated wire loads and the high switch's well junctions | `circuits/pulser.spice` |
+| layout of the high and low switches | `layout/high_switch.py`, `layout/low_switch.py` |
 | transmit sequencer (first cut, run in ngspice through d_cosim) | `rtl/tx_sequencer.sv` |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), measured by `signoff run signoff/zanthra.toml` inside `.ci/run` on a clean clone of the revision that added this table. The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, and droop runs at 85 C at every corner.
+The figures below come from `signoff run signoff/zanthra.toml` on the revision that added this table, the same run that `.ci/run` makes. The high and low switches are simulated from their extracted layouts (Magic, capacitance only), and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt.
 
-| figure (bench) | limit | tt | slow | fast |
-|---|---|---|---|---|
-| plateaus reached (burst) | at least 16 | 16 | 16 | 16 |
-| output swing (burst) | at least 8.5 V | 9.87 V | 9.38 V | 10.34 V |
-| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 5.77 ns | 6.11 ns (-20 C), 7.85 ns (85 C) | 5.82 ns |
-| charge from 1.8 V per switch transition (burst) | at most 1.5 pC | 1.13 pC | 1.00 pC | 1.27 pC |
-| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.876 V | 1.817 V | 1.949 V |
-| the same over 8 mismatch samples at tt (burst) | at most 1.95 V | 1.873 to 1.880 V | | |
-| largest g5v0d10v5 gate-source (burst) | at most 5.5 V | 2.29 V | 2.38 V | 2.18 V |
-| largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.67 V | 8.24 V | 9.12 V |
-| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.23 mV | 0.29 mV | 0.52 mV |
-| average power at 5 kHz (power) | at most 0.4 mW | 0.227 mW | | |
-| largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V |
-| largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.09 V | 3.05 V | 3.10 V |
-| bias settling after the last rail (startup) | at most 100 us | 41.2 us | 50.8 us | 33.4 us |
-| mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.55 V | 0.61 V | 0.46 V |
-| HD2 from the model, and its agreement with the transistors | at most -26 dBc, 3 dB | not built | not built | not built |
+| figure (bench) | limit | tt | slow | fast | mismatch |
+|---|---|---|---|---|---|
+| plateaus reached (burst) | at least 16 | 16 | 16 | 16 | |
+| output swing (burst) | at least 8.5 V | 9.87 V | 9.37 V | 10.34 V | |
+| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 5.76 ns | 6.23 ns (-20 C), 7.93 ns (85 C) | 5.82 ns | |
+| charge from 1.8 V per switch transition (burst) | at most 1.5 pC | 1.33 pC | 1.19 pC | 1.48 pC | |
+| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.876 V | 1.817 V | 1.949 V | 1.872 to 1.880 V |
+| largest g5v0d10v5 gate-source (burst) | at most 5.5 V | 2.29 V | 2.38 V | 2.18 V | |
+| largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.65 V | 8.22 V | 9.10 V | |
+| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.22 mV | 0.93 mV | 0.46 mV | |
+| average power at 5 kHz (power) | at most 0.4 mW | 0.226 mW | | | |
+| largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V | |
+| largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.09 V | 3.05 V | 3.10 V | |
+| bias settling after the last rail (startup) | at most 100 us | 41.2 us | 50.8 us | 33.4 us | |
+| mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.54 V | 0.61 V | 0.46 V | |
+| slowest edge, stretch (burst) | at most 10 ns | 5.76 ns | 6.23 ns | 5.82 ns | |
+| HD2 from the model, and its agreement with the transistors | at most -26 dBc, 3 dB | not built | not built | not built | not built |
 
 The same runs print figures for the design review. They gate nothing.
 
 | figure (burst) | tt | slow, -20 C | slow, 85 C | fast |
 |---|---|---|---|---|
-| 50% delay, high rise / high fall / low fall / low rise (ns) | 3.59 / 2.70 / 3.34 / 2.70 | 4.00 / 2.69 / 3.35 / 2.88 | 4.88 / 3.85 / 4.81 / 3.66 | 3.45 / 3.05 / 3.69 / 2.70 |
-| entering skew, high rise less low fall (budget 0.5 ns) | 0.24 ns | 0.65 ns | -0.13 ns | -0.59 ns |
-| leaving skew, high fall less low rise (budget 0.5 ns) | -0.05 ns | -0.21 ns | 0.20 ns | 0.35 ns |
-| half-pulse width difference | 0.29 ns | 0.86 ns | -0.33 ns | -0.94 ns |
-| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.87 / 1.72 / 1.76 / 1.84 | 1.91 / 1.73 / 1.81 / 1.88 | 1.73 / 1.60 / 1.62 / 1.70 | 1.79 / 1.64 / 1.66 / 1.75 |
-| largest bias-rail excursion over the burst | 83 mV | 70 mV | 66 mV | 92 mV |
+| 50% delay, high rise / high fall / low fall / low rise (ns) | 3.67 / 2.69 / 3.38 / 2.69 | 4.14 / 2.67 / 3.40 / 2.87 | 4.98 / 3.83 / 4.87 / 3.65 | 3.51 / 3.03 / 3.72 / 2.69 |
+| entering skew, high rise less low fall (budget 0.5 ns) | 0.29 ns | 0.73 ns | 0.11 ns | -0.57 ns |
+| leaving skew, high fall less low rise (budget 0.5 ns) | -0.06 ns | -0.22 ns | 0.18 ns | 0.34 ns |
+| half-pulse width difference | 0.35 ns | 0.95 ns | -0.28 ns | -0.92 ns |
+| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.87 / 1.72 / 1.77 / 1.85 | 1.90 / 1.72 / 1.81 / 1.89 | 1.72 / 1.60 / 1.62 / 1.70 | 1.78 / 1.64 / 1.66 / 1.75 |
+| largest bias-rail excursion over the burst | 93 mV | 79 mV | 75 mV | 102 mV |
 | blocking diode Vds, sink / source (Vgs is 0) | 4.99 / 5.00 V | 4.74 / 4.75 V | 4.73 / 4.74 V | 5.23 / 5.25 V |
-| ngspice transient points / analysis time | 51,109 / 137 s | 50,941 / 138 s | 50,901 / 155 s | 51,626 / 141 s |
+| ngspice transient points / analysis time | 51,072 / 281 s | 50,980 / 310 s | 50,118 / 296 s | 51,544 / 291 s |
 
-At tt the power bench books 121 uW of idle power, and 21.9 nJ for the burst from release to the settled tail. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
+At tt the power bench books 121 uW of idle power. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
 
 ![Burst at tt](doc/burst_tt.png)
 
-The plot is drawn by `scripts/plot_burst.py` from the rawfile of `make burst` (schematic, tt).
+The plot is drawn by `scripts/plot_burst.py` from the rawfile of `make burst` (tt, run before the switches were drawn, so from the schematic).
+
+### Drawn blocks
+
+The high and low switches, each with its driver, level shifter, clamp and cascode, are drawn by `layout/high_switch.py` and `layout/low_switch.py` (klayout.db, run by `make layout` into `build/gds/`). Each has its own configuration of kind analog, whose one bench pulls the piezo load through one 5 V step with the project's own bias generator and recharge shifter. The figures below come from `signoff run signoff/high_switch.toml` and `signoff run signoff/low_switch.toml`, on the extracted layouts.
+
+| block | size | area | wiring capacitance | DRC, LVS | edge at tt / slow / fast | largest 1.8 V terminal pair at tt / slow / fast |
+|---|---|---|---|---|---|---|
+| high_switch | 105.3 x 67.4 um | 7,089 um2 | 1,171 fF | clean, match | 4.94 / 5.28 / 4.98 ns | 1.822 / 1.754 / 1.902 V |
+| low_switch | 34.9 x 42.2 um | 1,474 um2 | 203 fF | clean, match | 4.26 / 4.03 / 4.93 ns | 1.828 / 1.775 / 1.903 V |
+
+![High switch](doc/layout_high_switch.png)
+![Low switch](doc/layout_low_switch.png)
+
+The plots are drawn from the GDS by `scripts/plot_layout.py`.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at eight crossings of process, supply, temperature, rails and passives, and an abort, a reset and a 100 us hold at slow and fast. It takes about 28 minutes on three cores and is not part of CI. The results, with their one miss, are in `doc/crossings.md`.
 
 ## Running
 
-The project needs the `signoff` command, ngspice 45 with d_cosim and Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (`python3 -m pip install -r requirements.txt`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45 with d_cosim and Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, pytest, matplotlib and the klayout module that draws the layouts; `python3 -m pip install -r requirements.txt`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the burst at the typical corner and draw its waveform (`build/burst_tt.png`):
 
@@ -79,26 +98,26 @@ Run the burst at the typical corner and draw its waveform (`build/burst_tt.png`)
 make burst
 ```
 
-Run the tests (pytest on the measurement code, then `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest on the measurement code, then the layouts and `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner. CI runs `.ci/run`, which installs the packages and calls `make test`.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs the packages and calls `make test`.
 
 ## Status
 
-`signoff run` ends `SIGNOFF OPEN`. Every row that has its bench is met at tt, slow and fast on the schematic. `.ci/run` took 317 s of wall time on 8 cores.
+`signoff run` ends `SIGNOFF OPEN` on `signoff/zanthra.toml` and `SIGNOFF PASS` on `signoff/high_switch.toml` and `signoff/low_switch.toml`. Every row that has its bench is met at tt, slow and fast, with the two switches extracted. `.ci/run` took WALLTIME of wall time on 8 cores.
 
 The following are not built yet, and each is listed in `signoff/pending`:
 - the Python model of level errors and edge asymmetry, so the HD2 rows and the model's agreement with the transistors are not measured;
 - the finished sequencer with its self-checking bench, reset test and flow through the stock OpenROAD flow (the first-cut sequencer runs only inside the analog benches);
-- the layout and extraction of the high and low switches;
-- the four planted faults;
-- the runs at the rail and process crossings;
+- the planted faults on the model and on the logic;
 - the datasheet.
 
-Known margins and open points are kept in `doc/design_notes.md`. The thin-oxide figure at fast is 1.949 V against 1.95 V, set by the kick that the logic edges couple onto the input pins of the drivers and of the recharge shifter's arm gate. The entering skew misses its 0.5 ns budget at slow and -20 C and at fast. The clamp rails move 88 to 166 mV under the bench loads of the bias generator, against a 50 mV aim. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
+`signoff/pending` also lists the one crossing that misses a row. At ff, -20 C and the highest rails the thin-oxide figure is 1.961 V against 1.95 V, set by a 71 mV overshoot of an enable pin above vdd at the start of the logic buffer's falling edge. It is not mended yet.
+
+Known margins and open points are kept in `doc/design_notes.md`. The thin-oxide figure at fast is 1.949 V against 1.95 V, set by the kick that the logic edges couple onto the input pins of the drivers and of the recharge shifter's arm gate. The charge per transition at fast is 1.48 pC against 1.5 pC since the high switch was extracted. The entering skew misses its 0.5 ns budget at slow and -20 C and at fast. The clamp rails move 88 to 166 mV under the bench loads of the bias generator, against a 50 mV aim. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
 
 The design review is kept in `doc/design_review.rst`, and the design failures met while building are in `doc/design_notes.md`.
