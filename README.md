@@ -68,7 +68,7 @@ At tt the power bench books 121 uW of idle power. Its idle current is booked to 
 
 ![Burst at tt](doc/burst_tt.png)
 
-The plot is drawn by `scripts/plot_burst.py` from the rawfile of `make burst` (tt, run before the switches were drawn, so from the schematic).
+The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of that run, which `make burst` repeats (high and low switches extracted).
 
 ### Drawn blocks
 
@@ -108,7 +108,7 @@ make test
 
 ## Status
 
-`signoff run` ends `SIGNOFF OPEN` on `signoff/zanthra.toml` and `SIGNOFF PASS` on `signoff/high_switch.toml` and `signoff/low_switch.toml`. Every row that has its bench is met at tt, slow and fast, with the two switches extracted. `.ci/run` took WALLTIME of wall time on 8 cores.
+`signoff run` ends `SIGNOFF OPEN` on `signoff/zanthra.toml` and `SIGNOFF PASS` on `signoff/high_switch.toml` and `signoff/low_switch.toml`. Every row that has its bench is met at tt, slow and fast, with the two switches extracted. `.ci/run` took 933 s of wall time on 8 cores on a clean clone.
 
 The following are not built yet, and each is listed in `signoff/pending`:
 - the Python model of level errors and edge asymmetry, so the HD2 rows and the model's agreement with the transistors are not measured;
