@@ -46,13 +46,21 @@ let sink_gate = xdut.xmid.sink_gate - vmid
 let source_gate = vmid - xdut.xmid.source_gate
 
 * DRIFT OVER THE HOLD
+let high_hold_start = -1e9
 meas tran high_hold_start find high_gate at=2.2u
+let high_hold_end = -1e9
 meas tran high_hold_end find high_gate at=101.1u
+let source_hold_start = -1e9
 meas tran source_hold_start find source_gate at=2.2u
+let source_hold_end = -1e9
 meas tran source_hold_end find source_gate at=101.1u
+let sink_hold_start = -1e9
 meas tran sink_hold_start find sink_gate at=104.2u
+let sink_hold_end = -1e9
 meas tran sink_hold_end find sink_gate at=203.1u
+let source_second_start = -1e9
 meas tran source_second_start find source_gate at=104.2u
+let source_second_end = -1e9
 meas tran source_second_end find source_gate at=203.1u
 let high_drift = high_hold_end - high_hold_start
 let source_drift = source_hold_end - source_hold_start
@@ -68,9 +76,13 @@ echo "source_second_drift_v = $&source_second_drift"
 let high_beyond = -high_gate
 let sink_beyond = -sink_gate
 let source_beyond = -source_gate
+let high_beyond_v = -1e9
 meas tran high_beyond_v max high_beyond from=101.2u to=102u
+let source_beyond_v = -1e9
 meas tran source_beyond_v max source_beyond from=101.2u to=102u
+let sink_beyond_v = -1e9
 meas tran sink_beyond_v max sink_beyond from=203.2u to=204u
+let source_second_beyond_v = -1e9
 meas tran source_second_beyond_v max source_beyond from=203.2u to=204u
 
 * INPUT, CHARGE AND CLAMP DEVICE STRESS
@@ -97,27 +109,65 @@ let source_charge_gs = abs(xdut.charge_source_n - vmid)
 let source_charge_dg = abs(xdut.xmid.source_gate - xdut.charge_source_n)
 let source_clamp_gs = abs(xdut.xmid.source_gate - xdut.clamp_source)
 let source_clamp_ds = abs(xdut.xmid.source_drain - xdut.clamp_source)
+let peak_high_input_gd = -1e9
 meas tran peak_high_input_gd max high_input_gd from=1u to=205u
+let peak_high_input_gs = -1e9
 meas tran peak_high_input_gs max high_input_gs from=1u to=205u
+let peak_high_input_ds = -1e9
 meas tran peak_high_input_ds max high_input_ds from=1u to=205u
+let peak_high_charge_gs = -1e9
 meas tran peak_high_charge_gs max high_charge_gs from=1u to=205u
+let peak_high_charge_dg = -1e9
 meas tran peak_high_charge_dg max high_charge_dg from=1u to=205u
+let peak_high_clamp_gs = -1e9
 meas tran peak_high_clamp_gs max high_clamp_gs from=1u to=205u
+let peak_high_clamp_ds = -1e9
 meas tran peak_high_clamp_ds max high_clamp_ds from=1u to=205u
+let peak_sink_input_gd = -1e9
 meas tran peak_sink_input_gd max sink_input_gd from=1u to=205u
+let peak_sink_input_gs = -1e9
 meas tran peak_sink_input_gs max sink_input_gs from=1u to=205u
+let peak_sink_input_ds = -1e9
 meas tran peak_sink_input_ds max sink_input_ds from=1u to=205u
+let peak_sink_charge_gs = -1e9
 meas tran peak_sink_charge_gs max sink_charge_gs from=1u to=205u
+let peak_sink_charge_dg = -1e9
 meas tran peak_sink_charge_dg max sink_charge_dg from=1u to=205u
+let peak_sink_clamp_gs = -1e9
 meas tran peak_sink_clamp_gs max sink_clamp_gs from=1u to=205u
+let peak_sink_clamp_ds = -1e9
 meas tran peak_sink_clamp_ds max sink_clamp_ds from=1u to=205u
+let peak_source_input_gd = -1e9
 meas tran peak_source_input_gd max source_input_gd from=1u to=205u
+let peak_source_input_gs = -1e9
 meas tran peak_source_input_gs max source_input_gs from=1u to=205u
+let peak_source_input_ds = -1e9
 meas tran peak_source_input_ds max source_input_ds from=1u to=205u
+let peak_source_charge_gs = -1e9
 meas tran peak_source_charge_gs max source_charge_gs from=1u to=205u
+let peak_source_charge_dg = -1e9
 meas tran peak_source_charge_dg max source_charge_dg from=1u to=205u
+let peak_source_clamp_gs = -1e9
 meas tran peak_source_clamp_gs max source_clamp_gs from=1u to=205u
+let peak_source_clamp_ds = -1e9
 meas tran peak_source_clamp_ds max source_clamp_ds from=1u to=205u
+
+* CHECKS
+* Every measure starts at -1e9, because a failed meas keeps the old value.
+let least = 0
+let least = min(least, min(min(min(high_hold_start, high_hold_end), source_hold_start), source_hold_end))
+let least = min(least, min(min(min(sink_hold_start, sink_hold_end), source_second_start), source_second_end))
+let least = min(least, min(min(min(high_beyond_v, source_beyond_v), sink_beyond_v), source_second_beyond_v))
+let least = min(least, min(min(min(peak_high_input_gd, peak_high_input_gs), peak_high_input_ds), peak_high_charge_gs))
+let least = min(least, min(min(min(peak_high_charge_dg, peak_high_clamp_gs), peak_high_clamp_ds), peak_sink_input_gd))
+let least = min(least, min(min(min(peak_sink_input_gs, peak_sink_input_ds), peak_sink_charge_gs), peak_sink_charge_dg))
+let least = min(least, min(min(min(peak_sink_clamp_gs, peak_sink_clamp_ds), peak_source_input_gd), peak_source_input_gs))
+let least = min(least, min(min(min(peak_source_input_ds, peak_source_charge_gs), peak_source_charge_dg), peak_source_clamp_gs))
+let least = min(least, peak_source_clamp_ds)
+if least < -1e8
+  echo "ERROR: a measure found nothing"
+  quit 1
+end
 let high_input_stress = max(max(peak_high_input_gd, peak_high_input_gs), peak_high_input_ds)
 let high_charge_stress = max(max(peak_high_charge_gs, peak_high_charge_dg), peak_high_input_gs)
 let high_clamp_stress = max(max(peak_high_clamp_gs, peak_high_clamp_ds), peak_high_input_gd)

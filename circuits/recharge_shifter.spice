@@ -13,7 +13,7 @@ XRhigh_bot tap_high vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=213            ;
 XMsource_on source_on source_on vmid vmid sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; about 1 V at the pull-on current, as the high pull-on
 XRsource_top source_on charge_source_n vss sky130_fd_pr__res_xhigh_po W=0.35 L=87
 XRsource_mid charge_source_n tap_mid vss sky130_fd_pr__res_xhigh_po W=0.35 L=465  ; 3.4 Mohm
-XRsource_bot tap_mid vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=213
+XRsource_bot tap_mid vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=213           ; tap at 1.1 V for the rail-good sense, as XRhigh_bot
 
 * The sink gate needs a level above vmid that does not follow vhigh - vmid, so a current proportional to
 * vhigh is mirrored into two stacked diodes on vmid. The stack bounds the drive to about 1.4 V however
@@ -40,9 +40,9 @@ XCdelay vdd sense_delayed sky130_fd_pr__cap_mim_m3_1 W=32 L=32                  
 * ARM GATE
 * off_enable is high only while recharge is low and the rails are good.
 XMarm_p1 arm_stack sense_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum logic
-XMarm_p2 off_enable recharge arm_stack vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMarm_p2 off_enable recharge arm_stack vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum logic
 XMarm_n1 off_enable recharge vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; minimum logic
-XMarm_n2 off_enable sense_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMarm_n2 off_enable sense_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; minimum logic
 * A fast recharge edge kicks both small nodes past the rails through the gate overlap
 * (arm_stack reached vdd + 0.14 V at ff), so each carries a small MIM to its own rail.
 XCarm_stack arm_stack vdd sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; 0.13 pF

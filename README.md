@@ -61,7 +61,7 @@ The same runs print figures for the design review. They gate nothing.
 | half-pulse width difference | 0.35 ns | 0.95 ns | -0.28 ns | -0.92 ns |
 | least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.87 / 1.72 / 1.77 / 1.85 | 1.90 / 1.72 / 1.81 / 1.89 | 1.72 / 1.60 / 1.62 / 1.70 | 1.78 / 1.64 / 1.66 / 1.75 |
 | largest bias-rail excursion over the burst | 93 mV | 79 mV | 75 mV | 102 mV |
-| blocking diode Vds, sink / source (Vgs is 0) | 4.99 / 5.00 V | 4.74 / 4.75 V | 4.73 / 4.74 V | 5.23 / 5.25 V |
+| blocking diode Vds, sink / source (its Vgs is 0 while it blocks and at most 1.32 V, the forward drop, while it conducts) | 4.99 / 5.00 V | 4.74 / 4.75 V | 4.73 / 4.74 V | 5.23 / 5.25 V |
 | ngspice transient points / analysis time | 51,072 / 281 s | 50,980 / 310 s | 50,118 / 296 s | 51,544 / 291 s |
 
 At tt the power bench books 121 uW of idle power. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
@@ -116,7 +116,7 @@ The following are not built yet, and each is listed in `signoff/pending`:
 - the planted faults on the model and on the logic;
 - the datasheet.
 
-`signoff/pending` also lists the one crossing that misses a row. At ff, -20 C and the highest rails the thin-oxide figure is 1.961 V against 1.95 V, set by a 71 mV overshoot of an enable pin above vdd at the start of the logic buffer's falling edge. It is not mended yet.
+`signoff/pending` also lists the two budgets of the architecture that are not met (entering skew and clamp-rail excursion, described below) and the one crossing that misses a row. At ff, -20 C and the highest rails the thin-oxide figure is 1.961 V against 1.95 V, set by a 71 mV overshoot of an enable pin above vdd at the start of the logic buffer's falling edge. It is not mended yet.
 
 Known margins and open points are kept in `doc/design_notes.md`. The thin-oxide figure at fast is 1.949 V against 1.95 V, set by the kick that the logic edges couple onto the input pins of the drivers and of the recharge shifter's arm gate. The charge per transition at fast is 1.48 pC against 1.5 pC since the high switch was extracted. The entering skew misses its 0.5 ns budget at slow and -20 C and at fast. The clamp rails move 88 to 166 mV under the bench loads of the bias generator, against a 50 mV aim. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
 

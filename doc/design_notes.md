@@ -14,6 +14,9 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - The charge per transition was overstated by up to 30% at coarse time steps, because the window mean was taken over the samples inside the window but multiplied by the whole window. The mean is now integrated exactly over the window, and a test holds the charge to the same value at three time steps.
 - A burst of five periods passed as four, because only the first sixteen segments were checked. The measurement now fails if a switch turns on after them.
+- The first eight-period rails run kept the burst's 70 ns and 30 ns segments with the 25 ns dead time, so each mid segment had 5 ns of drive and the measurement stopped on an edge it could not find. The rails bench uses four equal 50 ns segments, which keep the 5 MHz period and leave 25 ns of drive after the longest dead time. Its edge figure still includes the output's drift during the dead time and is not read.
+- A planted fault that tied the high cascode's gate to the clamp rail stopped the high switch altogether at slow, so the burst measurement ended with an error rather than a missed row, which does not count as a catch. The planted circuit fault puts the low switch's clamp on its gate rail instead, which leaves the burst running and fails the thin-oxide row (2.15 V at tt).
+- The droop hold bench printed its measures without checking them. Each now starts at -1e9 and the deck fails if one is left there.
 
 ## Bias generator
 
@@ -46,5 +49,5 @@ Each failure met while building the pulser is kept here with its cause and its f
 ## Layout and extraction
 
 - **Well junctions in the drawn block.** Magic extracts no well diodes, so the clamp p-well and deep n-well junctions of the high switch could not stay in its schematic, which must match the layout. They moved to the pulser netlist as `high_switch_wells`, with the drawn areas (p-well 6.5 um2 and 10.2 um, deep n-well 21.25 um2 and 18.44 um) in place of the estimates (25 and 64 um2).
-- **Thick-oxide Vgs of 7.68 V after extraction.** The first burst with the extracted high switch reported 7.68 V gate-source on a cascode at tt. Magic writes each finger with its drain and source in either order, and the measurement took the source from the pin order, so for half the fingers it read gate to output. The measurement now takes the source as the conducting side (the lower diffusion of an nfet, the higher of a pfet), and a test holds the figures equal with the two pins swapped. With the schematic's pin order the figures are unchanged.
+- **Thick-oxide Vgs of 7.68 V after extraction.** The first burst with the extracted high switch reported 7.68 V gate-source on a cascode at tt. Magic writes each finger with its drain and source in either order, and the measurement took the source from the pin order, so for half the fingers it read gate to output. The measurement now takes the source as the conducting side (the lower diffusion of an nfet, the higher of a pfet), and a test holds the figures equal with the two pins swapped. The thick-oxide row stays at 2.29, 2.38 and 2.18 V at tt, slow and fast, as before the switches were drawn. The blocking diodes' Vgs now reads their forward drop (up to 1.32 V) while they conduct, where the pin order read 0.
 - **Charge per transition at fast.** With both switches extracted the burst at fast draws 1.48 pC per transition against 1.27 pC on the schematic and the 1.5 pC limit (`signoff sim ... burst --corner fast`). Magic finds 0.32 pF of fringe between the MIM plates and about 0.11 pF from the high gate strap to vss and vhigh, and each adds to the charge that the driver moves. The margin is thin and is listed as such.
