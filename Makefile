@@ -1,9 +1,10 @@
 PYTHON ?= python3
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl layout burst bench unit test clean crossings
+.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep
 
 all: rtl layout
 
@@ -76,3 +77,14 @@ crossings: rtl
 	    > build/crossings/droop_hold.log 2>&1; echo "exit status $$?" >> build/crossings/droop_hold.log
 	$(PYTHON) scripts/crossings_table.py build/crossings -o build/crossings/tables.md
 	cat build/crossings/tables.md
+
+# HD2 AT THE RAIL CROSSINGS
+# Outside CI. The model bench runs at each rail crossing (schematic), then the model sweeps
+# the high and low width in 5 ns steps with the period held at 200 ns.
+SWEEP_CORNERS := split_wide,split_narrow,tt_wide,tt_narrow
+
+hd2_sweep: rtl
+	rm -rf build/hd2_sweep
+	signoff sim crossings/zanthra.toml model --samples 0 -j 4 --corner $(SWEEP_CORNERS) --out build/hd2_sweep
+	$(PYTHON) scripts/hd2_sweep.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(corner)=build/hd2_sweep/spec/model/$(corner)) \
+	    -o build/hd2_sweep/table.md
