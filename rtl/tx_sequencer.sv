@@ -9,7 +9,7 @@ module tx_sequencer #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       abort,
-    input  logic [2:0] dead_time,      // clocks
+    input  logic [2:0] dead_time,      // clocks, 1 to 5
     input  logic [5:0] high_low_width, // clocks
     input  logic [5:0] mid_width,      // clocks
     input  logic [3:0] periods,        // burst length, 0 taken as 1
@@ -64,8 +64,8 @@ module tx_sequencer #(
     assign abort_request = abort_sync[1];
 
     // SETTING SATURATION
-    // Widths below two clocks are raised to two, and the dead time is held
-    // between one clock and one clock less than the shorter segment, so the
+    // Widths below two clocks are raised to two. The dead time code is held
+    // to 1 to 5 and then to one clock less than the shorter segment, so the
     // making edge of every segment always lands inside it.
     logic [5:0] high_low_limited, mid_limited, shortest;
     logic [5:0] dead_limited;
@@ -77,6 +77,8 @@ module tx_sequencer #(
         dead_limited     = {3'b000, dead_time};
         if (dead_limited == 6'd0)
             dead_limited = 6'd1;
+        else if (dead_limited > 6'd5)
+            dead_limited = 6'd5;
         if (dead_limited >= shortest)
             dead_limited = shortest - 6'd1;
     end
