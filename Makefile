@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep
+.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots
 
 all: rtl layout
 
@@ -88,3 +88,15 @@ hd2_sweep: rtl
 	signoff sim crossings/zanthra.toml model --samples 0 -j 4 --corner $(SWEEP_CORNERS) --out build/hd2_sweep
 	$(PYTHON) scripts/hd2_sweep.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(corner)=build/hd2_sweep/spec/model/$(corner)) \
 	    -o build/hd2_sweep/table.md
+
+# DATASHEET CURVES
+# The burst at the three corners and start-up at tt, high and low switches extracted.
+plots: rtl layout
+	rm -rf build/plots
+	signoff sim signoff/zanthra.toml burst --corner tt --samples 0 -j 1 --at temp=27 --out build/plots/burst_tt
+	signoff sim signoff/zanthra.toml burst --corner slow --samples 0 -j 1 --at temp=-20 --out build/plots/burst_slow
+	signoff sim signoff/zanthra.toml burst --corner fast --samples 0 -j 1 --at temp=85 --out build/plots/burst_fast
+	signoff sim signoff/zanthra.toml startup --corner tt --samples 0 -j 1 --at temp=27 --out build/plots/startup_tt
+	$(PYTHON) scripts/plot_datasheet.py --burst tt=build/plots/burst_tt/spec/burst/tt_temp_27.0 \
+	    slow=build/plots/burst_slow/spec/burst/slow_temp_-20.0 fast=build/plots/burst_fast/spec/burst/fast_temp_85.0 \
+	    --startup build/plots/startup_tt/spec/startup/tt_temp_27.0 --source extracted --output-dir doc
