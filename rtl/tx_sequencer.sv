@@ -105,28 +105,24 @@ module tx_sequencer #(
     end
 
     // SEGMENT LENGTH
+    // Loaded with each segment, so the end-of-segment compare starts from a
+    // register rather than from the segment decode and a width mux.
     logic [5:0] segment_length;
-
-    always_comb begin
-        case (segment)
-            HIGH, LOW: segment_length = high_low;
-            default:   segment_length = mid;
-        endcase
-    end
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            segment       <= OPENING;
-            count         <= '0;
-            period        <= '0;
-            high_on       <= 1'b0;
-            mid_sink_on   <= 1'b0;
-            mid_source_on <= 1'b0;
-            low_on        <= 1'b0;
-            recharge      <= 1'b1;
-            busy          <= 1'b0;
+            state          <= IDLE;
+            segment        <= OPENING;
+            segment_length <= 6'd2;
+            count          <= '0;
+            period         <= '0;
+            high_on        <= 1'b0;
+            mid_sink_on    <= 1'b0;
+            mid_source_on  <= 1'b0;
+            low_on         <= 1'b0;
+            recharge       <= 1'b1;
+            busy           <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -142,12 +138,13 @@ module tx_sequencer #(
                     if (abort_request) begin
                         state <= RELEASE;
                     end else if (count == 10'(ARM_CLOCKS - 1)) begin
-                        mid_sink_on   <= 1'b1;
-                        mid_source_on <= 1'b1;
-                        segment       <= OPENING;
-                        period        <= '0;
-                        count         <= 10'd1;
-                        state         <= SEGMENT;
+                        mid_sink_on    <= 1'b1;
+                        mid_source_on  <= 1'b1;
+                        segment        <= OPENING;
+                        segment_length <= mid;
+                        period         <= '0;
+                        count          <= 10'd1;
+                        state          <= SEGMENT;
                     end else begin
                         count <= count + 10'd1;
                     end
@@ -163,28 +160,33 @@ module tx_sequencer #(
                         count <= 10'd1;
                         case (segment)
                             OPENING: begin
-                                mid_sink_on <= 1'b0;
-                                segment     <= HIGH;
+                                mid_sink_on    <= 1'b0;
+                                segment        <= HIGH;
+                                segment_length <= high_low;
                             end
                             HIGH: begin
-                                high_on <= 1'b0;
-                                segment <= MID_AFTER_HIGH;
+                                high_on        <= 1'b0;
+                                segment        <= MID_AFTER_HIGH;
+                                segment_length <= mid;
                             end
                             MID_AFTER_HIGH: begin
-                                mid_source_on <= 1'b0;
-                                segment       <= LOW;
+                                mid_source_on  <= 1'b0;
+                                segment        <= LOW;
+                                segment_length <= high_low;
                             end
                             LOW: begin
-                                low_on  <= 1'b0;
-                                segment <= MID_AFTER_LOW;
+                                low_on         <= 1'b0;
+                                segment        <= MID_AFTER_LOW;
+                                segment_length <= mid;
                             end
                             default: begin
                                 if (period == final_period) begin
                                     state <= HOLD;
                                 end else begin
-                                    period      <= period + 4'd1;
-                                    mid_sink_on <= 1'b0;
-                                    segment     <= HIGH;
+                                    period         <= period + 4'd1;
+                                    mid_sink_on    <= 1'b0;
+                                    segment        <= HIGH;
+                                    segment_length <= high_low;
                                 end
                             end
                         endcase
