@@ -46,12 +46,12 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A recharge ending inside the shifter's release time pulls back the first edge, and the gate overshoots its rail by up to 0.6 V.
      - Thin-oxide stress
      - At least 200 ns from the fall of ``recharge`` to the first edge (the sequencer waits 40 clocks).
-     - ``burst`` stress figures. ``make crossings`` holds every enable on for 100 us at fast and 85 C and then releases it (``droop_hold``, schematic): the gates drift at most 2.3 mV and land at most 33 mV beyond their rail. A self-checking sequencer bench is not yet written.
+     - ``burst`` stress figures. ``make crossings`` holds every enable on for 100 us at fast and 85 C and then releases it (``droop_hold``, schematic): the gates drift at most 2.3 mV and land at most 33 mV beyond their rail. The ``sequencer`` bench checks in every burst that ``recharge`` falls at least 40 clocks (200 ns) before the first enable edge.
    * - F8
      - Unequal rails and PMOS/NMOS edge skew each cost several dB of HD2, so the budget was short at the rail crossings and at the fast corner.
      - HD2 at rail crossings and at fast
      - Partner edges within 0.5 ns at every corner, widths settable in 5 ns steps, crossings recorded from the model.
-     - ``burst`` prints the 50% delay of each edge type and the two skews. The model is not yet built.
+     - ``burst`` prints the 50% delay of each edge type and the two skews. The ``model`` bench gives HD2 at tt, slow and fast and over mismatch (-53.5, -45.1 and -45.7 dBc, and -51.1 dBc at worst), and ``agreement`` holds it within 3 dB of the transistor burst at tt (0.45 dB). ``make hd2_sweep`` records the rail crossings over every width setting (doc/hd2_sweep.md, model, schematic): the default 70 ns meets -26 dBc at all four, and shorter widths miss at some.
    * - F9
      - A 200 MHz clock with real edges costs about 5,600 time points a microsecond, so start-up and power runs at every corner would exceed the CI budget.
      - CI time
@@ -61,7 +61,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A 35 ns dead time inside a 30 ns mid segment drops the sink's turn-on, and the sink diode then blocks about 9.8 V.
      - Sequence
      - Dead time from 5 to 25 ns and always shorter than the shortest segment. The sequencer saturates any setting that breaks this.
-     - The saturation is in the sequencer. The sweep of every setting in a self-checking bench is not yet written.
+     - The saturation is in the sequencer. The ``sequencer`` bench (Icarus) sweeps every dead-time code against the width settings and checks each making edge against its reference model.
    * - R1
      - With ``recharge`` held low while the rails ramp, the high gate follows a tenth of the vhigh ramp and its input pfet sees about 9 V.
      - Start-up stress
@@ -71,7 +71,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - Recharging at the end of the closing hold, while the mid enables are still high, leaves both mid gates a whole driver swing beyond vmid when the enables fall.
      - Thin-oxide stress, latch-up
      - The enables fall while the charge transistors are still off, and ``recharge`` rises one clock later.
-     - The sequencer's HOLD and RELEASE states keep this order; ``burst`` stress figures cover the end of the hold and the tail.
+     - The sequencer's HOLD and RELEASE states keep this order, and the ``sequencer`` bench checks it in every burst and abort. ``burst`` stress figures cover the end of the hold and the tail. A reset drops the enables and raises ``recharge`` on the same clock; the reset cases of ``make crossings`` meet every rating (doc/crossings.md, schematic).
    * - C1
      - With ideal bias rails the high rise took 17.2 ns at ss and -20 C in the fourth period. The high switch peaked at 16.9 mA against up to 6.8 mA of opposing motional current.
      - Edge row at slow
@@ -81,7 +81,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - At ss the 50% delays were 11.3 ns (high rise), 6.4 ns (low fall), 3.7 ns (high fall) and 5.2 ns (low rise), so the half pulses differed by 6.4 ns and HD2 was -30 dBc.
      - HD2 margin
      - Entering edges within 0.5 ns of each other, and leaving edges within 0.5 ns, by sizing and driver delay.
-     - ``burst`` prints ``entering_skew_ns``, ``leaving_skew_ns`` and ``width_difference_ns``, period by period. No row gates them yet, because the model that carries HD2 is not built.
+     - ``burst`` prints ``entering_skew_ns``, ``leaving_skew_ns`` and ``width_difference_ns``, period by period, and the HD2 row gates their effect through the ``model`` bench. The entering pair still misses its 0.5 ns budget at slow and -20 C and at fast (listed as pending), with HD2 at -45.1 dBc at worst.
    * - C3
      - The low fall took 13.1 ns at ff and 85 C against 9.5 ns at ss and -20 C, because the tracking bias makes the current follow mobility.
      - Edge row

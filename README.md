@@ -27,11 +27,17 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 | recharge shifter with rail-good sense | `circuits/recharge_shifter.spice` |
 | top level, bleeder, estimated wire loads and the high switch's well junctions | `circuits/pulser.spice` |
 | layout of the high and low switches | `layout/high_switch.py`, `layout/low_switch.py` |
-| transmit sequencer (first cut, run in ngspice through d_cosim) | `rtl/tx_sequencer.sv` |
+| transmit sequencer, run in ngspice through d_cosim | `rtl/tx_sequencer.sv` |
+| its self-checking testbench and reset test (Icarus) | `benches/tx_sequencer_tb.sv`, `benches/tx_sequencer_reset_tb.sv` |
+| the sequencer through the stock OpenROAD flow (sky130hd) | `flow/` |
+| model of level errors and edge asymmetry | `model/pulser_model.py` |
+| the model's block benches and fit | `benches/model_switches.sp`, `benches/model_edges.sp`, `scripts/model_bench.py` |
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/zanthra.toml` on the revision that added this table, the same run that `.ci/run` makes. The high and low switches are simulated from their extracted layouts (Magic, capacitance only), and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt.
+The figures below come from `signoff run signoff/zanthra.toml` on the revision that added this table, the same run that `.ci/run` makes. The high and low switches are simulated from their extracted layouts (Magic, capacitance only), and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt.
 
 | figure (bench) | limit | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
@@ -49,7 +55,10 @@ The figures below come from `signoff run signoff/zanthra.toml` on the revision t
 | bias settling after the last rail (startup) | at most 100 us | 41.2 us | 50.8 us | 33.4 us | |
 | mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.54 V | 0.61 V | 0.46 V | |
 | slowest edge, stretch (burst) | at most 10 ns | 5.76 ns | 6.23 ns | 5.82 ns | |
-| HD2 from the model, and its agreement with the transistors | at most -26 dBc, 3 dB | not built | not built | not built | not built |
+| HD2 of the four-period burst (model) | at most -26 dBc | -53.5 dBc | -45.1 dBc | -45.7 dBc | -65.2 to -51.1 dBc |
+| model HD2 against the transistor burst (agreement) | at most 3 dB | 0.45 dB | | | |
+| sequencer testbench failures and unknown outputs after reset (sequencer) | 0 and 0 | 0 and 0 | | | |
+| worst slack at slow and at fast, and violations, routed sequencer (flow) | at least 0 ns, 0 | 0.217 ns, 0.101 ns, 0 | | | |
 
 The same runs print figures for the design review. They gate nothing.
 
@@ -88,9 +97,13 @@ The plots are drawn from the GDS by `scripts/plot_layout.py`.
 
 `make crossings` runs each block's shortest bench at eight crossings of process, supply, temperature, rails and passives, and an abort, a reset and a 100 us hold at slow and fast. It takes about 28 minutes on three cores and is not part of CI. The results, with their one miss, are in `doc/crossings.md`.
 
+### HD2 at the rail crossings
+
+`make hd2_sweep` fits the model at the two rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, each at its slow or fast process and at tt) and sweeps the high and low width in 5 ns steps. With the default 70 ns every crossing meets -26 dBc (by 0.5 dB at the narrowest), and widths below 70 ns miss at some or all of them. The table is in `doc/hd2_sweep.md`.
+
 ## Running
 
-The project needs the `signoff` command, ngspice 45 with d_cosim and Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, pytest, matplotlib and the klayout module that draws the layouts; `python3 -m pip install -r requirements.txt`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45 with d_cosim and Icarus Verilog 13, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, pytest, matplotlib and the klayout module that draws the layouts; `python3 -m pip install -r requirements.txt`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the burst at the typical corner and draw its waveform (`build/burst_tt.png`):
 
@@ -104,19 +117,13 @@ Run the tests (pytest on the measurement code, then the layouts and `signoff run
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, and `make crossings` runs the crossings. CI runs `.ci/run`, which installs the packages and calls `make test`.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves. CI runs `.ci/run`, which installs the packages and calls `make test`.
 
 ## Status
 
-`signoff run` ends `SIGNOFF OPEN` on `signoff/zanthra.toml` and `SIGNOFF PASS` on `signoff/high_switch.toml` and `signoff/low_switch.toml`. Every row that has its bench is met at tt, slow and fast, with the two switches extracted. `.ci/run` took 933 s of wall time on 8 cores on a clean clone.
+`signoff run` ends `SIGNOFF OPEN` on `signoff/zanthra.toml` and `SIGNOFF PASS` on `signoff/high_switch.toml` and `signoff/low_switch.toml`. Every row of the specification is built and met at tt, slow and fast, and over the mismatch samples where it has them, with the two switches extracted. The four planted faults are caught: the low switch's clamp on its gate rail (thin-oxide row), the source MIM at a tenth of its size (HD2 row, -23.2 dBc at slow), a missing via array in the high switch (LVS) and the sequencer's dead time counted one clock short (sequencer bench). `.ci/run` took WALL s of wall time on 8 cores on a clean clone.
 
-The following are not built yet, and each is listed in `signoff/pending`:
-- the Python model of level errors and edge asymmetry, so the HD2 rows and the model's agreement with the transistors are not measured;
-- the finished sequencer with its self-checking bench, reset test and flow through the stock OpenROAD flow (the first-cut sequencer runs only inside the analog benches);
-- the planted faults on the model and on the logic;
-- the datasheet.
-
-`signoff/pending` also lists the two budgets of the architecture that are not met (entering skew and clamp-rail excursion, described below) and the one crossing that misses a row. At ff, -20 C and the highest rails the thin-oxide figure is 1.961 V against 1.95 V, set by a 71 mV overshoot of an enable pin above vdd at the start of the logic buffer's falling edge. It is not mended yet.
+`signoff/pending` lists what is still open, none of it a row of the specification: the one crossing that misses a row, and the two budgets of the architecture that are not met (entering skew and clamp-rail excursion, described below). At ff, -20 C and the highest rails the thin-oxide figure is 1.961 V against 1.95 V, set by a 71 mV overshoot of an enable pin above vdd at the start of the logic buffer's falling edge. It is not mended yet.
 
 Known margins and open points are kept in `doc/design_notes.md`. The thin-oxide figure at fast is 1.949 V against 1.95 V, set by the kick that the logic edges couple onto the input pins of the drivers and of the recharge shifter's arm gate. The charge per transition at fast is 1.48 pC against 1.5 pC since the high switch was extracted. The entering skew misses its 0.5 ns budget at slow and -20 C and at fast. The clamp rails move 88 to 166 mV under the bench loads of the bias generator, against a 50 mV aim. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
 

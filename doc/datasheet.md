@@ -1,0 +1,170 @@
+# Zanthra transmit pulser
+
+Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound patch. It drives a burst of up to 10 V peak-to-peak at 5 MHz into a piezo element, between the 0, 5 and 10 V rails, straight from 1.8 V logic. Every switch is a thin-oxide input device (nfet_01v8 or pfet_01v8) under a g5v0d10v5 cascode whose gate sits on a decoupled bias rail. The logic therefore moves only small thin-oxide gates, and no thick-oxide gate driver or latch level shifter is needed. The high-side and mid-level input gates sit on their own rails and are reached through capacitive level shifters, each one MIM capacitor with one charge transistor. A SystemVerilog sequencer clocked at 200 MHz makes the burst.
+
+## Block diagram
+
+```
+                 vhigh (9.5 to 10.5 V)                      vmid (4.75 to 5.25 V)
+                    |                                         |
+  high_on -[driver]-||- high gate -- pfet_01v8 -- pfet_g5v0d10v5 --+
+                   MIM  charge pfet   clamp nfet to clamp_high      |  cascode gate on gate_high
+                                                                    |
+  mid_sink_on -[driver]-||-> sink:   out -> diode -> nfet_g5v0d10v5 -> nfet_01v8 -> vmid
+  mid_source_on -[driver]-||-> source: vmid -> pfet_01v8 -> pfet_g5v0d10v5 -> diode -> out
+                                                                    |
+  low_on -[driver]------------> nfet_01v8 -- nfet_g5v0d10v5 --------+---- out ---- piezo
+                                clamp pfet to clamp_low             |  cascode gate on gate_low
+                                                         bleeder (res_xhigh_po) to vmid
+  recharge --> recharge_shifter --> charge_high_n, charge_sink, charge_source_n
+  cascode_bias --> clamp and gate rails of each switch (decoupled, replica-tracked)
+
+  clk, start, abort, settings --> tx_sequencer --> high_on, mid_sink_on, mid_source_on, low_on, recharge
+```
+
+| block | contents | view |
+|---|---|---|
+| high_switch | driver, 7.4 pF MIM, charge pfet, 624 um input pfet, clamp, 1200 um cascode | drawn, extracted |
+| low_switch | two-stage driver, 162 um input nfet, clamp, 500 um cascode | drawn, extracted |
+| mid_switch | sink and source branches, each with level shifter, input device, clamp, cascode and gate-shorted blocking diode | schematic |
+| cascode_bias | clamp and gate rails of the four switches, power-up clamps | schematic |
+| recharge_shifter | charge-gate shifter with rail-good sense | schematic |
+| tx_sequencer | burst sequencer, 200 MHz | RTL, routed on sky130hd |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vhigh | supply | 9.5 to 10.5 V | high rail |
+| vmid | supply | 4.75 to 5.25 V | mid rail, sources and sinks current |
+| vdd | supply | 1.71 to 1.89 V | drivers, recharge shifter input and bias reference |
+| vss | ground | 0 V | low rail and substrate |
+| high_on, mid_sink_on, mid_source_on, low_on | input | 1.8 V logic, active high | switch enables, from the sequencer |
+| recharge | input | 1.8 V logic, active high | charge transistors on (the default) |
+| out | output | 0 to 10.5 V | to the piezo element |
+
+The sequencer's own ports are below.
+
+| port | width | function |
+|---|---|---|
+| clk | 1 | 200 MHz clock |
+| rst_n | 1 | asynchronous reset, active low |
+| start | 1 | a rising edge starts one burst (synchronised) |
+| abort | 1 | ends a burst through the closing mid hold (synchronised) |
+| dead_time | 3 | dead time in clocks, 1 to 5 (5 to 25 ns) |
+| high_low_width | 6 | high and low segment length in clocks |
+| mid_width | 6 | mid segment length in clocks |
+| periods | 4 | burst length in periods, 0 taken as 1 |
+| high_on, mid_sink_on, mid_source_on, low_on, recharge | 1 each | to the pulser pins |
+| busy | 1 | high from start to the release |
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| vhigh | 9.5 V | 10 V | 10.5 V |
+| vmid | 4.75 V | 5 V | 5.25 V |
+| vdd | 1.71 V | 1.8 V | 1.89 V |
+| temperature | -20 C | 27 C | 85 C |
+| clock | | 200 MHz | |
+| load | BVD piezo: 50 pF clamped, 500 ohm + 5 pF + 203 uH motional (5 MHz) | | |
+| burst rate | | 5 kHz | |
+
+## Operation
+
+A burst starts when `start` rises. The sequencer drops `recharge` and, 200 ns later, turns on sink and source together for one mid segment. Then come the periods, each of four segments (high, mid after high, low, mid after low). Each segment starts by turning off the switch that held the previous level, and its own switch turns on one dead time later, so no two switches that would short a rail ever conduct together. The default setting is a 5 ns dead time, 70 ns high and low segments and 30 ns mid segments, which makes a 200 ns (5 MHz) period. After the last period sink and source stay on for a 3 us closing mid hold, while the motional current of the piezo decays. Then every enable falls, `recharge` rises one clock later, and the bleeder holds the output near vmid until the next burst. An abort takes the same closing hold.
+
+The level-shifted gates hold their charge while `recharge` is low. The recharge shifter keeps the charge transistors on whenever `recharge` is high, vdd is absent or the high and mid rails have not settled, so the shifted gates follow the rails during power-up.
+
+## Electrical characteristics
+
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on the revision that carries this page. Transistor figures come from ngspice with the high and low switches extracted from their layouts (Magic, capacitance only) and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners (and the 8 mismatch samples where a mismatch column is given), and typ is tt.
+
+| parameter | condition | min | typ | max | specification | source |
+|---|---|---|---|---|---|---|
+| output swing | four-period burst | 9.37 V | 9.87 V | 10.34 V | at least 8.5 V | burst, extracted |
+| plateaus that reach their level | four-period burst | 16 | 16 | 16 | 16 | burst, extracted |
+| 10 to 90% time of a 5 V step, slowest | slow at -20 and 85 C | 6.23 ns | 5.76 ns (tt) | 7.93 ns (85 C) | at most 15 ns at slow | burst, extracted |
+| charge from vdd per switch transition | level shifter included | 1.19 pC | 1.33 pC | 1.48 pC | at most 1.5 pC | burst, extracted |
+| largest 1.8 V device terminal pair | whole burst, tail included | 1.817 V | 1.876 V | 1.949 V | at most 1.95 V | burst, extracted |
+| the same, 8 mismatch samples | tt | 1.872 V | | 1.880 V | at most 1.95 V | burst, extracted |
+| largest g5v0d10v5 gate-source | whole burst | 2.18 V | 2.29 V | 2.38 V | at most 5.5 V | burst, extracted |
+| largest g5v0d10v5 drain-source | whole burst | 8.22 V | 8.65 V | 9.10 V | at most 10.5 V | burst, extracted |
+| level-shifter gate droop | 20 us after a recharge, 85 C | 0.22 mV | 0.22 mV | 0.93 mV | at most 0.1 V | droop, extracted |
+| average power, all rails | 5 kHz bursts, tt | | 0.226 mW | | at most 0.4 mW | power, extracted |
+| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, every order, recharge low and high | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
+| largest g5v0d10v5 gate-source during power-up | the same | 3.05 V | 3.09 V | 3.10 V | at most 5.5 V | startup, extracted |
+| bias settling after the last rail | within 50 mV | 33.4 us | 41.2 us | 50.8 us | at most 100 us | startup, extracted |
+| HD2 of the four-period burst | rectangular window, untrimmed | -53.5 dBc | -53.5 dBc | -45.1 dBc | at most -26 dBc | model |
+| the same, 8 mismatch samples | tt | -65.2 dBc | | -51.1 dBc | at most -26 dBc | model |
+| model HD2 against the transistor burst | tt | | 0.45 dB | | at most 3 dB | agreement, model and extracted |
+| mid plateau distance from vmid (stretch) | four-period burst | 0.46 V | 0.54 V | 0.61 V | at most 0.7 V | burst, extracted |
+| sequencer testbench failures | every setting, aborts, restarts | | 0 | | 0 | sequencer, RTL in Icarus |
+| unknown sequencer outputs after reset | reset at eight moments | | 0 | | 0 | sequencer, RTL in Icarus |
+| worst slack at slow | 200 MHz, 5% derate | | 0.217 ns | | at least 0 | flow, routed on sky130hd |
+| worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
+| routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
+
+"Extracted" means the high and low switches from their layouts, with the other blocks as schematics. The slow corner's edge is the slowest of the two temperatures that the specification names at slow (-20 and 85 C). The power row is set at the typical corner only. The model's HD2 at the three corners is -53.5 dBc (tt), -45.1 dBc (slow) and -45.7 dBc (fast). The same burst runs that drew the curves below give -53.9, -45.3 and -45.5 dBc from the transistor output, computed in the same window, so the model agrees within 0.5 dB at all three corners, though the specification compares them at tt only.
+
+At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal, and the model gives -26.5 to -28.3 dBc with the default 70 ns high and low segments. Shorter segments miss the row there. The sweep over every width setting is in the HD2 sweep note, from `make hd2_sweep`.
+
+## Curves
+
+![Burst at the three corners](datasheet_burst.png)
+
+![Spectrum of the burst](datasheet_spectrum.png)
+
+![Edges at the slow corner](datasheet_edges.png)
+
+![Start-up](datasheet_startup.png)
+
+The curves are drawn by `scripts/plot_datasheet.py` from the rawfiles of `make plots`, which runs the burst at tt, slow (-20 C) and fast (85 C) and start-up at tt, with the high and low switches extracted. The edges are those of the fourth period, each aligned to the 50% point of the enable that makes it.
+
+## Sequencer
+
+The sequencer is `rtl/tx_sequencer.sv`. The same file runs inside the analog benches through ngspice's d_cosim, in the Icarus testbench and reset test, and through the stock OpenROAD flow on sky130hd (`flow/run_flow.py`). Routed at a 5 ns clock, it takes 4,436 um2 of standard cells at 54% utilisation. Its slack is read on the routed design with one corner loaded at a time (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), with the 5% derate. The slow slack is a setup check and the fast one a hold check.
+
+| setting | code | interval |
+|---|---|---|
+| dead time | 1 to 5 (0 taken as 1, above 5 taken as 5) | 5 to 25 ns, and always one clock shorter than the shortest segment |
+| high and low segment | 2 to 63 | 10 to 315 ns |
+| mid segment | 2 to 63 | 10 to 315 ns |
+| periods | 1 to 15 (0 taken as 1) | |
+| recharge low ahead of the first edge | fixed | 200 ns |
+| closing mid hold | fixed | 3 us |
+
+A 5 MHz burst needs the high and low segment and the mid segment to add up to 100 ns. Settings are taken when a burst starts. A start while a burst runs is ignored. A reset during a burst drops every enable and raises `recharge` on the same clock, so it does not keep the one-clock order that the end of a burst keeps. The reset cases of `make crossings` apply it at eight phases of the fourth period at slow and fast, and every rating is met there (schematic).
+
+## Layout
+
+![High switch](layout_high_switch.png)
+![Low switch](layout_low_switch.png)
+
+| block | size | area | wiring capacitance | DRC, LVS |
+|---|---|---|---|---|
+| high_switch | 105.3 x 67.4 um | 7,089 um2 | 1,171 fF | clean, match |
+| low_switch | 34.9 x 42.2 um | 1,474 um2 | 203 fF | clean, match |
+
+The mid switch, bias generator and recharge shifter are not drawn. The layouts are drawn by `layout/high_switch.py` and `layout/low_switch.py`, and the plots by `scripts/plot_layout.py` from their GDS. The figures come from `signoff run signoff/high_switch.toml` and `signoff run signoff/low_switch.toml`.
+
+## What was not simulated
+
+- Reverse recovery of the blocking diodes. The PDK's junction model has no transit time.
+- Substrate currents, including the vertical bipolar paths of the wells. ngspice does not show them.
+- The noise of the clocked circuit. ngspice has no periodic noise analysis and its devices are silent in transient, and no estimate from `.noise` has been made.
+- The mid switch, bias generator and recharge shifter after extraction.
+- The model's HD2 has been compared with the transistors at tt only.
+
+## Unmet figures
+
+Every row of the specification is met at tt, slow and fast in the sign-off run. These figures are still open and are listed in the project's pending list:
+
+| figure | value | target | run | cause |
+|---|---|---|---|---|
+| largest 1.8 V terminal pair at ff, -20 C, 1.89 V, vhigh 10.5 V, vmid 5.25 V | 1.961 V | at most 1.95 V | `make crossings`, schematic | an enable pin overshoots vdd by 71 mV for about 30 ps at the start of the logic buffer's falling edge |
+| entering skew (high rise less low fall, 50% delay) | 0.73 ns at slow, -20 C, and -0.57 ns at fast | within 0.5 ns (architecture budget) | burst, extracted | the PMOS input gate swings only about 0.95 vdd, so its current does not track temperature as the NMOS path does |
+| clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic | the class-A bias followers run in subthreshold |
+| HD2 at the rail crossings with high and low segments below 70 ns | -25.6 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model | the unequal excursions weigh more in shorter segments |
+
+The skew and clamp-rail figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner.
