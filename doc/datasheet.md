@@ -78,13 +78,13 @@ The level-shifted gates hold their charge while `recharge` is low. The recharge 
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on the revision that carries this page. Transistor figures come from ngspice with the high and low switches extracted from their layouts (Magic, capacitance only) and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners (and the 8 mismatch samples where a mismatch column is given), and typ is tt.
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on the revision that carries this page. Transistor figures come from ngspice with the high and low switches extracted from their layouts (Magic, capacitance only) and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
 
 | parameter | condition | min | typ | max | specification | source |
 |---|---|---|---|---|---|---|
 | output swing | four-period burst | 9.37 V | 9.87 V | 10.34 V | at least 8.5 V | burst, extracted |
 | plateaus that reach their level | four-period burst | 16 | 16 | 16 | 16 | burst, extracted |
-| 10 to 90% time of a 5 V step, slowest | slow at -20 and 85 C | 6.23 ns | 5.76 ns (tt) | 7.93 ns (85 C) | at most 15 ns at slow | burst, extracted |
+| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 5.76 ns | 5.76 ns | 7.93 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
 | charge from vdd per switch transition | level shifter included | 1.19 pC | 1.33 pC | 1.48 pC | at most 1.5 pC | burst, extracted |
 | largest 1.8 V device terminal pair | whole burst, tail included | 1.817 V | 1.876 V | 1.949 V | at most 1.95 V | burst, extracted |
 | the same, 8 mismatch samples | tt | 1.872 V | | 1.880 V | at most 1.95 V | burst, extracted |
@@ -105,9 +105,9 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
 | routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
 
-"Extracted" means the high and low switches from their layouts, with the other blocks as schematics. The slow corner's edge is the slowest of the two temperatures that the specification names at slow (-20 and 85 C). The power row is set at the typical corner only. The model's HD2 at the three corners is -53.5 dBc (tt), -45.1 dBc (slow) and -45.7 dBc (fast). The same burst runs that drew the curves below give -53.9, -45.3 and -45.5 dBc from the transistor output, computed in the same window, so the model agrees within 0.5 dB at all three corners, though the specification compares them at tt only.
+"Extracted" means the high and low switches from their layouts, with the other blocks as schematics. At slow the edge runs at -20 C (6.23 ns) and at 85 C (7.93 ns), the two temperatures that the specification names. The power row is set at the typical corner only. The model's HD2 at the three corners is -53.5 dBc (tt), -45.1 dBc (slow) and -45.7 dBc (fast). The same burst runs that drew the curves below give -53.9, -45.3 and -45.5 dBc from the transistor output, computed in the same window, so the model agrees within 0.5 dB at all three corners, though the specification compares them at tt only.
 
-At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal, and the model gives -26.5 to -28.3 dBc with the default 70 ns high and low segments. Shorter segments miss the row there. The sweep over every width setting is in the HD2 sweep note, from `make hd2_sweep`.
+At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal, and the model gives -26.5 to -28.3 dBc with the default 70 ns high and low segments. Shorter segments miss the row there. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`.
 
 ## Curves
 

@@ -55,3 +55,8 @@ Each failure met while building the pulser is kept here with its cause and its f
 ## Model
 
 - **Turn-on delay fitted against the idle level.** The first model started the output at vmid, while the transistor burst starts from the idle level, 4.76 V at tt (see the idle output above). The fit of the turn-on delays to the edges bench then moved the high switch's delay from 0.30 ns (as measured with the output held) to 0.59 ns to make up for the missing 0.24 V, and that error returned in every later period. The model's HD2 at tt was -48.8 dBc against -53.9 dBc from the transistor burst (`signoff sim signoff/zanthra.toml agreement --corner tt`), 5.1 dB apart. The edges bench now also reads the idle level before the opening edge and the model starts from it. The fitted delays are then within 0.04 ns of the held-output ones and the agreement is 0.45 dB.
+
+## Sequencer and flow
+
+- **Dead-time codes above 5.** The first-cut sequencer let codes 6 and 7 through as 30 and 35 ns whenever the segments were long enough. They are now taken as 5 (25 ns), and the sequencer bench sweeps every code.
+- **Slow-corner setup slack.** With 1 ns input and output budgets the routed sequencer missed setup by 0.1 to 0.2 ns at the slow library, on the end-of-segment compare. Synthesis now maps against the slow library, and the three- and four-input OR cells are kept out, because their series pull-up was the slowest arc there (0.7 to 1.1 ns each). That left 15 ps. The compare also started from the segment decode and a width mux, so the segment length is now a register loaded with each segment, and the slack at slow is 0.217 ns (`signoff sim signoff/zanthra.toml flow`).
