@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -103,7 +101,7 @@ def fitted_model(switches_vectors, edges_vectors, vhigh, vmid, vdd):
                             for key, value in switch.items()}
                      for name, switch in switches.items()},
     }
-    parameters, residual = fit_delays(data, measured)
+    parameters, _ = fit_delays(data, measured)
     return data, parameters, measured
 
 
