@@ -284,6 +284,13 @@ module tx_sequencer_tb;
         repeat (2) @(negedge clk);
     endtask
 
+    task automatic start_and_wait(input int unit);
+        start[unit] = 1'b1;
+        @(negedge clk) start[unit] = 1'b0;
+        idle_clocks(4);
+        wait_idle(unit);
+    endtask
+
     task automatic idle_clocks(input int count);
         repeat (count) @(negedge clk);
     endtask
@@ -350,10 +357,7 @@ module tx_sequencer_tb;
             start[QUICK] = 1'b1;
             @(negedge clk) start[QUICK] = 1'b0;
             idle_clocks(gap - 1);
-            start[QUICK] = 1'b1;
-            @(negedge clk) start[QUICK] = 1'b0;
-            idle_clocks(4);
-            wait_idle(QUICK);
+            start_and_wait(QUICK);
             idle_clocks(2);
         end
 
@@ -361,10 +365,7 @@ module tx_sequencer_tb;
         for (int repeat_count = 0; repeat_count < 4; repeat_count++) begin
             @(negedge clk);
             set(QUICK, 3, 9, 5, 2);
-            start[QUICK] = 1'b1;
-            @(negedge clk) start[QUICK] = 1'b0;
-            idle_clocks(4);
-            wait_idle(QUICK);
+            start_and_wait(QUICK);
         end
         idle_clocks(3);
 
@@ -420,14 +421,8 @@ module tx_sequencer_tb;
         // back to back on the default hold
         @(negedge clk);
         set(FULL, 1, 14, 6, 2);
-        start[FULL] = 1'b1;
-        @(negedge clk) start[FULL] = 1'b0;
-        idle_clocks(4);
-        wait_idle(FULL);
-        start[FULL] = 1'b1;
-        @(negedge clk) start[FULL] = 1'b0;
-        idle_clocks(4);
-        wait_idle(FULL);
+        start_and_wait(FULL);
+        start_and_wait(FULL);
 
         // reset in the middle of a burst and during the hold
         burst(FULL, 2, 14, 6, 4, -1);
