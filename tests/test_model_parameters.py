@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -193,3 +194,16 @@ def test_burst_hd2_window_from_sink_edge():
     assert model_bench.burst_hd2(vectors, VDD, sequence) == pytest.approx(-40.0, abs=0.1)
     with pytest.raises(MeasureError):
         model_bench.burst_hd2({"time": time, "out": out, "mid_sink_on": np.zeros_like(time)}, VDD, sequence)
+
+
+def test_model_sequence_is_the_burst_benchs():
+    """The model's burst must be the one that the burst bench asks of the sequencer."""
+    root = Path(__file__).resolve().parent.parent
+    burst = (root / "benches" / "burst.sp").read_text()
+    drive = (root / "benches" / "sequencer_drive.inc").read_text()
+    settings = dict(re.findall(r"\b(dead_time|high_low_width|mid_width)=(\d+)", burst))
+    periods = re.search(r"\bperiods=(\d+)", drive)
+    assert int(settings["dead_time"]) == model_bench.SEQUENCE["dead_clocks"]
+    assert int(settings["high_low_width"]) == model_bench.SEQUENCE["high_low_clocks"]
+    assert int(settings["mid_width"]) == model_bench.SEQUENCE["mid_clocks"]
+    assert "periods=" not in burst and int(periods.group(1)) == model_bench.SEQUENCE["periods"]

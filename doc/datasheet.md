@@ -165,6 +165,6 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 | largest 1.8 V terminal pair at ff, -20 C, 1.89 V, vhigh 10.5 V, vmid 5.25 V | 1.961 V | at most 1.95 V | `make crossings`, schematic | an enable pin overshoots vdd by 71 mV for about 30 ps at the start of the logic buffer's falling edge |
 | entering skew (high rise less low fall, 50% delay) | 0.73 ns at slow, -20 C, and -0.57 ns at fast | within 0.5 ns (architecture budget) | burst, extracted | the PMOS input gate swings only about 0.95 vdd, so its current does not track temperature as the NMOS path does |
 | clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic | the class-A bias followers run in subthreshold |
-| HD2 at the rail crossings with high and low segments below 70 ns | -25.6 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model | the unequal excursions weigh more in shorter segments |
+| HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model | the unequal excursions weigh more in shorter segments |
 
 The skew and clamp-rail figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner.
