@@ -16,9 +16,9 @@ build/rtl/tx_sequencer.vvp: rtl/tx_sequencer.sv
 rtl: build/rtl/tx_sequencer.vvp
 
 # LAYOUT
-LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/drawing.py,$(wildcard layout/*.py)))
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/gds
 	$(PYTHON) $< $@
 

@@ -1,9 +1,15 @@
 .subckt high_switch high_on charge_high_n clamp_high gate_high out vhigh vdd vss
 
+* INPUT FILTER
+* A logic edge can overshoot vdd by tens of mV for a few tens of ps. The RC keeps that off the
+* driver's gate, so the first stage never sees more than vdd.
+XRin high_on high_in vss sky130_fd_pr__res_xhigh_po W=0.69 L=2.07 ; about 6 kohm
+XCin high_in vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; 18 fF, with the driver's gate about the load of the other inputs
+
 * DRIVER
 * inverting, so a high enable pulls the shifted gate down from vhigh
-XMDN drive high_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM in about 0.2 ns
-XMDP drive high_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet, for equal drive edges
+XMDN drive high_in vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM in about 0.2 ns
+XMDP drive high_in vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet, for equal drive edges
 
 * LEVEL SHIFTER
 * MIM about ten times the input gate, so the gate moves about 0.9 vdd

@@ -1,9 +1,14 @@
 .subckt low_switch low_on clamp_low gate_low out vdd vss
 
+* INPUT FILTER
+* keeps a logic overshoot above vdd off the first stage, as in high_switch
+XRin low_on low_in vss sky130_fd_pr__res_xhigh_po W=0.69 L=2.07 ; about 6 kohm
+XCin low_in vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 50 fF, about 60 fF with the first stage
+
 * DRIVER
 * two stages so the input nfet gate sees a 1.1 ns edge from a 100 ohm source
-XMDN1 drive_n low_on vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; first stage, small so the enable pin sees little load
-XMDP1 drive_n low_on vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the nfet
+XMDN1 drive_n low_in vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; first stage, small so the enable pin sees little load
+XMDP1 drive_n low_in vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the nfet
 XCdrive drive_n vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 50 fF holds the enable's kick on drive_n under 1.95 V at ff
 XMDN2 gate drive_n vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.2 pF gate load in about 1 ns
 XMDP2 gate drive_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet

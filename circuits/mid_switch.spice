@@ -1,8 +1,15 @@
 .subckt mid_switch mid_sink_on mid_source_on charge_sink charge_source_n clamp_sink gate_sink clamp_source gate_source out vmid vdd vss
 
+* INPUT FILTERS
+* keep a logic overshoot above vdd off the first stages, as in high_switch
+XRSin mid_sink_on sink_in vss sky130_fd_pr__res_xhigh_po W=0.69 L=2.07 ; about 6 kohm
+XCSin sink_in vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 50 fF, about 55 fF with the first stage
+XROin mid_source_on source_in vss sky130_fd_pr__res_xhigh_po W=0.69 L=2.07 ; about 6 kohm
+XCOin source_in vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; 18 fF, the driver's gate adds about 35 fF
+
 * SINK DRIVER
-XMSDN1 sink_drive_n mid_sink_on vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; first stage, small so the enable pin sees little load
-XMSDP1 sink_drive_n mid_sink_on vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twice the nfet
+XMSDN1 sink_drive_n sink_in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; first stage, small so the enable pin sees little load
+XMSDP1 sink_drive_n sink_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twice the nfet
 XMSDN2 sink_drive sink_drive_n vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; also loads sink_drive_n, which damps the bump the enable edge couples onto it
 XMSDP2 sink_drive sink_drive_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet
 
@@ -28,8 +35,8 @@ XSDNW vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
 
 * SOURCE DRIVER
 * inverting, so a high enable pulls the shifted gate down from vmid
-XMODN source_drive mid_source_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM
-XMODP source_drive mid_source_on vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet
+XMODN source_drive source_in vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; 0.7 pF through the MIM
+XMODP source_drive source_in vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3 ; twice the nfet
 
 * SOURCE LEVEL SHIFTER
 XCO source_drive source_gate sky130_fd_pr__cap_mim_m3_1 W=61 L=61 ; 7.4 pF

@@ -38,10 +38,13 @@ XRdelay sense sense_delayed vss sky130_fd_pr__res_xhigh_po W=0.35 L=475        ;
 XCdelay vdd sense_delayed sky130_fd_pr__cap_mim_m3_1 W=32 L=32                  ; 2 pF to vdd, so the node starts high with vdd
 
 * ARM GATE
-* off_enable is high only while recharge is low and the rails are good.
+* off_enable is high only while recharge is low and the rails are good. The input RC keeps a logic
+* overshoot above vdd off the gate pair, as in high_switch.
+XRarm_in recharge recharge_in vss sky130_fd_pr__res_xhigh_po W=0.69 L=2.07 ; about 6 kohm
+XCarm_in recharge_in vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 50 fF
 XMarm_p1 arm_stack sense_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum logic
-XMarm_p2 off_enable recharge arm_stack vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum logic
-XMarm_n1 off_enable recharge vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; minimum logic
+XMarm_p2 off_enable recharge_in arm_stack vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum logic
+XMarm_n1 off_enable recharge_in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; minimum logic
 XMarm_n2 off_enable sense_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; minimum logic
 * A fast recharge edge kicks both small nodes past the rails through the gate overlap
 * (arm_stack reached vdd + 0.14 V at ff), so each carries a small MIM to its own rail.
