@@ -19,11 +19,11 @@ Vhigh_on high_drive 0 pwl(0 0 22.7u 0 22.701u {vdd} 43.2u {vdd} 43.201u 0)
 Vsource_on source_drive 0 pwl(0 0 22.7u 0 22.701u {vdd} 43.2u {vdd} 43.201u 0 44.7u 0 44.701u {vdd})
 Vsink_on sink_drive 0 pwl(0 0 44.7u 0 44.701u {vdd})
 Vlow_on low_drive 0 0
-Xrecharge_buffer recharge_drive recharge vdd_logic 0 sequencer_buffer
-Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_buffer
-Xsource_buffer source_drive mid_source_on vdd_logic 0 sequencer_buffer
-Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_buffer
-Xlow_buffer low_drive low_on vdd_logic 0 sequencer_buffer
+Xrecharge_buffer recharge_drive recharge vdd_logic 0 sequencer_output wire_r=30.0 wire_c=0.92f
+Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_output wire_r=18.6 wire_c=0.22f
+Xsource_buffer source_drive mid_source_on vdd_logic 0 sequencer_output wire_r=19.7 wire_c=0.28f
+Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.31f
+Xlow_buffer low_drive low_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.35f
 
 * PULSER AND PIEZO
 Xdut high_on mid_sink_on mid_source_on low_on recharge out vhigh vmid vdd_pulser 0 pulser

@@ -21,11 +21,11 @@ Vsource_drive source_drive 0 pwl(0 0 300n 0 {300n+edge} {vdd} 430n {vdd} {430n+e
 + 505n 0 {505n+edge} {vdd})
 Vlow_drive low_drive 0 pwl(0 0 435n 0 {435n+edge} {vdd} 500n {vdd} {500n+edge} 0)
 
-Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_buffer
-Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_buffer
-Xsource_buffer source_drive mid_source_on vdd_logic 0 sequencer_buffer
-Xlow_buffer low_drive low_on vdd_logic 0 sequencer_buffer
-Xrecharge_buffer recharge_drive recharge vdd_logic 0 sequencer_buffer
+Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_output wire_r=18.6 wire_c=0.22f
+Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.31f
+Xsource_buffer source_drive mid_source_on vdd_logic 0 sequencer_output wire_r=19.7 wire_c=0.28f
+Xlow_buffer low_drive low_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.35f
+Xrecharge_buffer recharge_drive recharge vdd_logic 0 sequencer_output wire_r=30.0 wire_c=0.92f
 
 * PULSER
 Xdut high_on mid_sink_on mid_source_on low_on recharge out vhigh vmid vdd_pulser 0 pulser

@@ -21,11 +21,11 @@ Vsink_drive sink_drive 0 pwl(0 0 600n 0 {600n+edge} {vdd} 800n {vdd} {800n+edge}
 Vlow_drive low_drive 0 pwl(0 0 900n 0 {900n+edge} {vdd} 1100n {vdd} {1100n+edge} 0)
 Vsource_drive source_drive 0 pwl(0 0 1200n 0 {1200n+edge} {vdd} 1400n {vdd} {1400n+edge} 0)
 
-Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_buffer
-Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_buffer
-Xsource_buffer source_drive mid_source_on vdd_logic 0 sequencer_buffer
-Xlow_buffer low_drive low_on vdd_logic 0 sequencer_buffer
-Xrecharge_buffer recharge_drive recharge vdd_logic 0 sequencer_buffer
+Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_output wire_r=18.6 wire_c=0.22f
+Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.31f
+Xsource_buffer source_drive mid_source_on vdd_logic 0 sequencer_output wire_r=19.7 wire_c=0.28f
+Xlow_buffer low_drive low_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.35f
+Xrecharge_buffer recharge_drive recharge vdd_logic 0 sequencer_output wire_r=30.0 wire_c=0.92f
 
 * OUTPUT
 * The sweeps stop 0.3 V beyond a rail, so no output junction is forward biased. The output

@@ -82,12 +82,28 @@ Aoutput_dac [high_d sink_d source_d low_d recharge_d]
 + [high_drive sink_drive source_drive low_drive recharge_drive] output_dac
 .model output_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-Xhigh_buffer high_drive high_on vdd_logic vss sequencer_buffer
-Xsink_buffer sink_drive mid_sink_on vdd_logic vss sequencer_buffer
-Xsource_buffer source_drive mid_source_on vdd_logic vss sequencer_buffer
-Xlow_buffer low_drive low_on vdd_logic vss sequencer_buffer
-Xrecharge_buffer recharge_drive recharge vdd_logic vss sequencer_buffer
+* wire of each port from the routed sequencer's extraction
+Xhigh_buffer high_drive high_on vdd_logic vss sequencer_output wire_r=18.6 wire_c=0.22f
+Xsink_buffer sink_drive mid_sink_on vdd_logic vss sequencer_output wire_r=21.4 wire_c=0.31f
+Xsource_buffer source_drive mid_source_on vdd_logic vss sequencer_output wire_r=19.7 wire_c=0.28f
+Xlow_buffer low_drive low_on vdd_logic vss sequencer_output wire_r=21.4 wire_c=0.35f
+Xrecharge_buffer recharge_drive recharge vdd_logic vss sequencer_output wire_r=30.0 wire_c=0.92f
 .ends sequencer_drive
+
+* SEQUENCER OUTPUT
+* The routed sequencer (flow/run_flow.py) drives every output port through a
+* sky130_fd_sc_hd__clkdlybuf4s15_1, which the flow's port buffering places; the
+* kit's own netlist of that cell is used. The port wire is its routed R with
+* half its C at each end (6_final.spef, default of the high_on port). The
+* 10 fF between the sequencer and the pulser is an estimate, the output load
+* that the flow's constraints assume.
+.subckt sequencer_output in out vdd_logic vss wire_r=18.6 wire_c=0.22f
+Xcell in vss vss vdd_logic vdd_logic driven sky130_fd_sc_hd__clkdlybuf4s15_1
+Rwire driven out {wire_r}
+Cdriven driven vss {wire_c}
+Cport out vss {wire_c}
+Cinterblock out vss 10f
+.ends sequencer_output
 
 .subckt sequencer_buffer in out vdd_logic vss
 Xinv1 in middle vdd_logic vss sequencer_inverter_small

@@ -17,6 +17,8 @@ PERIODS = 4
 LEVEL_TOLERANCE_V = 1.0      # a plateau reaches its level within 20% of a 5 V step
 PLATEAU_WINDOW_S = 5e-9      # averaged at the end of each segment
 CHARGE_LEAD_S = 1e-9         # a transition's window opens this far ahead of its edge
+SETTLE_AFTER_RELEASE_S = 2e-6
+QUIET_BAND_V = 0.01
 
 # Segment of each breaking edge, and the switch whose turn-on makes it
 SEGMENTS = {
@@ -207,17 +209,71 @@ def burst_figures(vectors, vhigh, vmid, vdd, periods=PERIODS):
     figures["charge_pc"] = largest * 1e12
 
     # BIAS RAILS
-    burst_end = segments[-1]["end"]
+    # read to the end of the closing hold, the last fall of an enable
+    hold_end = max(when for when, _, up in edges if not up)
     worst_excursion = 0.0
     for rail in BIAS_RAILS:
         values = vector(vectors, f"xdut.{rail}")
         reference = window_mean(time, values, opening - 60e-9, opening - 10e-9)
-        mask = (time >= opening) & (time <= burst_end)
+        mask = (time >= opening) & (time <= hold_end)
         excursion = float(np.max(np.abs(values[mask] - reference)))
         figures[f"{rail}_excursion_v"] = excursion
-        figures[f"{rail}_drift_v"] = float(np.interp(burst_end, time, values)) - reference
+        figures[f"{rail}_drift_v"] = float(np.interp(hold_end, time, values)) - reference
         worst_excursion = max(worst_excursion, excursion)
     figures["rail_excursion_v"] = worst_excursion
+    return figures
+
+
+def rest_figures(vectors, vmid, vdd):
+    """Idle level and its return after the burst.
+
+    The rest is out at the operating point. The release is the first rise of recharge after the
+    last enable edge, and the quiet time runs from that edge until out stays within 10 mV of rest."""
+    time = vector(vectors, "time")
+    out = vector(vectors, "out")
+    rest = float(out[0])
+    edges = enable_edges(vectors, vdd)
+    if not edges:
+        raise MeasureError("no enable edge")
+    last_edge = edges[-1][0]
+    releases = [when for when, direction in crossings(time, vector(vectors, "recharge"), vdd / 2)
+                if direction > 0 and when > last_edge]
+    if not releases:
+        raise MeasureError("recharge never rises after the last enable edge")
+    settle_at = releases[0] + SETTLE_AFTER_RELEASE_S
+    if settle_at > time[-1]:
+        raise MeasureError(f"the run ends before {settle_at:.3e} s, 2 us after the release")
+
+    distance = np.abs(out - rest)
+    outside = np.nonzero(distance > QUIET_BAND_V)[0]
+    if outside.size and outside[-1] == len(time) - 1:
+        raise MeasureError("out is not within 10 mV of its rest at the end of the run")
+    if outside.size and time[outside[-1]] >= last_edge:
+        i = outside[-1]
+        fraction = (distance[i] - QUIET_BAND_V) / (distance[i] - distance[i + 1])
+        quiet = time[i] + fraction * (time[i + 1] - time[i])
+    else:
+        quiet = last_edge
+    return {
+        "idle_offset_v": rest - vmid,
+        "release_settle_v": abs(float(np.interp(settle_at, time, out)) - rest),
+        "quiet_after_edge_us": (quiet - last_edge) * 1e6,
+    }
+
+
+def mim_figures(vectors, devices):
+    """Largest voltage across the MIMs of each block, and over all of them."""
+    mims = [d for d in devices if d.model.startswith(spice_netlist.KIT_PREFIX + "cap_mim")]
+    if not mims:
+        raise MeasureError("netlist holds no MIM capacitor")
+    blocks = {}
+    for device in mims:
+        first, second = (net_voltage(vectors, n) for n in device.nets[:2])
+        largest = float(np.max(np.abs(first - second)))
+        block = device.name.split(".")[1].removeprefix("x")
+        blocks[block] = max(blocks.get(block, 0.0), largest)
+    figures = {f"mim_{block}_v": value for block, value in sorted(blocks.items())}
+    figures["mim_v"] = max(blocks.values())
     return figures
 
 
@@ -291,6 +347,8 @@ def main(argv=None):
     parser.add_argument("--vmid", type=float, default=os.environ.get("SIGNOFF_VMID"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--periods", type=int, default=PERIODS)
+    parser.add_argument("--no-release", action="store_true",
+                        help="the bench ends before the release, so the idle figures are not taken")
     args = parser.parse_args(argv)
     if None in (args.vhigh, args.vmid, args.vdd):
         raise MeasureError("rail values missing (SIGNOFF_VHIGH, SIGNOFF_VMID, SIGNOFF_VDD)")
@@ -299,6 +357,9 @@ def main(argv=None):
     devices = pulser_devices(folder)
     figures = burst_figures(vectors, args.vhigh, args.vmid, args.vdd, args.periods)
     figures.update(stress_figures(vectors, devices, DIODES))
+    figures.update(mim_figures(vectors, devices))
+    if not args.no_release:
+        figures.update(rest_figures(vectors, args.vmid, args.vdd))
     figures.update(run_cost(folder / "run.log"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,4 +1,4 @@
-"""Read an ngspice binary rawfile (real transient data)."""
+"""Read an ngspice binary rawfile (real transient data, or one operating point)."""
 
 import numpy as np
 
@@ -7,7 +7,8 @@ class RawError(Exception):
     pass
 
 
-def read(path):
+def read(path, operating_point=False):
+    """A transient of at least two time points, or with operating_point a single point with no time."""
     with open(path, "rb") as handle:
         data = handle.read()
     marker = data.find(b"Binary:\n")
@@ -38,13 +39,17 @@ def read(path):
     if len(names) != count:
         raise RawError(f"{path}: {len(names)} names for {count} variables")
     body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points or points < 2:
+    if len(body) != 8 * count * points or points < (1 if operating_point else 2):
         raise RawError(f"{path}: {len(body)} bytes of data for {points} points of {count} variables")
     values = np.frombuffer(body, dtype="<f8").reshape(points, count)
     vectors = {}
     for index, name in enumerate(names):
         key = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         vectors[key] = values[:, index].copy()
+    if operating_point:
+        if points != 1 or "time" in vectors:
+            raise RawError(f"{path}: not a single operating point")
+        return vectors
     if "time" not in vectors:
         raise RawError(f"{path}: no time vector (not a transient)")
     if np.any(np.diff(vectors["time"]) < 0):

@@ -7,6 +7,12 @@ over the cases and then for each case:
   settle_us     from the moment the last of vhigh, vmid and vdd has reached its
                 final value (within 1%) until every bias rail stays within 50 mV
                 of its final value; 0 if the bias rails had settled by then
+and, against the designed operating point (bias_op.raw, every rail at its final value):
+  rail_error_v       largest distance of a bias rail at the end of a case from its designed value
+  clamp_offset_min_v, clamp_offset_max_v
+                     the four clamp offsets (Vc) at the end of every case, least and largest
+  reference_min_v    least voltage across the reference resistor R0 (I1 R0) at the end of a case,
+                     which is near zero if the reference never starts; reference_op_v is its design
 and, for each deep n-well tie source (a vector i(vtie_NAME), or i(v.PATH.vtie_NAME)
 inside a subcircuit), its largest absolute current over every case as tie_NAME_ua.
 
@@ -34,6 +40,10 @@ SUPPLY_TOLERANCE = 0.01      # of the final value
 BIAS_TOLERANCE_V = 0.05
 SETTLE_HOLD_S = 5e-6         # a band held for less than this before the end is not settled
 CASE_FILE = re.compile(r"^startup_(?P<case>.+)\.raw$")
+REFERENCE = "xdut.xbias.s1"
+# each clamp rail's reference rail and the sign that makes its offset positive
+CLAMPS = {"clamp_high": ("vhigh", -1), "clamp_low": (None, 1), "clamp_sink": ("vmid", 1),
+          "clamp_source": ("vmid", -1)}
 TIE = re.compile(r"^i\((?:v\.(?P<path>[^()]+)\.)?vtie_(?P<name>[^().]+)\)$")
 
 
@@ -76,6 +86,16 @@ def settle_figure(vectors):
     return max(0.0, max(rails) - max(supplies))
 
 
+def end_values(vectors):
+    """Each bias rail, the four clamp offsets and the reference voltage at the last time point."""
+    values = {rail: float(vector(vectors, f"xdut.{rail}")[-1]) for rail in BIAS_RAILS}
+    offsets = {}
+    for clamp, (reference, sign) in CLAMPS.items():
+        base = float(vector(vectors, reference)[-1]) if reference else 0.0
+        offsets[clamp] = sign * (values[clamp] - base)
+    return values, offsets, float(vector(vectors, REFERENCE)[-1])
+
+
 def tie_currents(vectors):
     """Largest absolute current of each deep n-well tie source, in A."""
     currents = {}
@@ -101,22 +121,39 @@ def case_files(folder):
     return files
 
 
-def startup_figures(cases, devices):
-    """cases: (case name, vectors) pairs, read one at a time. Worst figures
-    first, then each case's, then the tie currents."""
+def startup_figures(cases, devices, designed=None):
+    """cases: (case name, vectors) pairs, read one at a time; designed: the vectors of the
+    designed operating point, or None. Worst figures first, then each case's, then the tie
+    currents."""
     worst = {"lv_stress_v": 0.0, "hv_vgs_v": 0.0, "settle_us": 0.0}
+    least = {}
+    if designed is not None:
+        design_rails, _, design_reference = end_values(designed)
+        worst.update({"rail_error_v": 0.0, "clamp_offset_max_v": 0.0})
+        least = {"clamp_offset_min_v": float("inf"), "reference_min_v": float("inf")}
     each = {}
     ties = {}
     for case, vectors in cases:
         stress = burst_measure.stress_figures(vectors, devices)
         figures = {"lv_stress_v": stress["lv_stress_v"], "hv_vgs_v": stress["hv_vgs_v"],
                    "settle_us": settle_figure(vectors) * 1e6}
+        if designed is not None:
+            rails, offsets, reference = end_values(vectors)
+            figures["rail_error_v"] = max(abs(rails[r] - design_rails[r]) for r in BIAS_RAILS)
+            figures["reference_v"] = reference
+            worst["clamp_offset_max_v"] = max(worst["clamp_offset_max_v"], max(offsets.values()))
+            least["clamp_offset_min_v"] = min(least["clamp_offset_min_v"], min(offsets.values()))
+            least["reference_min_v"] = min(least["reference_min_v"], reference)
         for name, value in figures.items():
-            worst[name] = max(worst[name], value)
+            if name in worst:
+                worst[name] = max(worst[name], value)
             stem, unit = name.rsplit("_", 1)
             each[f"{stem}_{case}_{unit}"] = value
         for label, current in tie_currents(vectors).items():
             ties[label] = max(ties.get(label, 0.0), current)
+    worst.update(least)
+    if designed is not None:
+        worst["reference_op_v"] = design_reference
     worst.update(each)
     worst.update({f"tie_{label}_ua": current * 1e6 for label, current in sorted(ties.items())})
     return worst
@@ -129,8 +166,9 @@ def main(argv=None):
     folder = Path(args.dir)
     files = case_files(folder)
     devices = burst_measure.pulser_devices(folder)
+    designed = rawfile.read(folder / "bias_op.raw", operating_point=True)
     cases = ((case, rawfile.read(path)) for case, path in files.items())
-    for name, value in startup_figures(cases, devices).items():
+    for name, value in startup_figures(cases, devices, designed).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -11,6 +11,7 @@ the corners of its PWL sources). Times below are in ns.
                          ns into the period; each segment's switch turns on
                          DEAD ns after its breaking edge
   t_close                closing hold over: sink and source fall together
+  t_close + RELEASE      recharge rises (it falls RELEASE before T_OPEN)
 
 Out leaves its previous level delays[i] ns after segment i's switch turns on,
 in a straight line that takes ramps[i] ns to reach levels[i]: its 10-90% time
@@ -27,6 +28,7 @@ PERIOD = 200.0
 DEAD = 10.0
 HOLD = 300.0
 TAIL = 100.0
+RELEASE = 10.0
 EDGE = 0.1            # half the rise time of an enable
 PULSE = 4.0           # width of a supply charge pulse, starting 0.5 ns after its edge
 
@@ -69,7 +71,7 @@ class Burst:
 
     def __init__(self, periods=4, levels=None, open_level=VMID, ramps=None, delays=None,
                  vgs=None, charges=None, quiet_ua=20.0, bumps=None, drifts=None,
-                 step=0.1, missing=None):
+                 step=0.1, missing=None, tail=TAIL):
         count = 4 * periods
         self.periods = periods
         self.levels = list(levels) if levels else [TARGET[PLAN[i % 4][1]] for i in range(count)]
@@ -93,7 +95,7 @@ class Burst:
                                       "breaker": breaker, "maker": maker, "period": k})
         self.burst_end = self.start + periods * PERIOD
         self.t_close = self.burst_end + HOLD
-        self.end = self.t_close + TAIL
+        self.end = self.t_close + tail
 
         # edge groups, in time order: (time, number of edges)
         self.groups = [(T_OPEN, 2)]
@@ -126,6 +128,10 @@ class Burst:
                 state = VDD if up else 0.0
             points.append((self.end, state))
             sig[name] = pwl(points)
+
+        release = self.t_close + RELEASE
+        sig["recharge"] = pwl([(0.0, VDD), (T_OPEN - RELEASE - EDGE, VDD), (T_OPEN - RELEASE + EDGE, 0.0),
+                               (release - EDGE, 0.0), (release + EDGE, VDD), (self.end, VDD)])
 
         points, previous = [(0.0, self.open_level)], self.open_level
         for s, level, ramp, delay in zip(self.segments, self.levels, self.ramps, self.delays):

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from burst_measure import MeasureError, burst_figures, run_cost, stress_figures
+from burst_measure import MeasureError, burst_figures, mim_figures, rest_figures, run_cost, stress_figures
 from burst_synth import VDD, VHIGH, VMID, Burst
 from helpers import parse_figures, run_script
 from rawwrite import write_raw
@@ -147,6 +147,11 @@ def test_rail_excursion_is_the_worst_rail(rails):
     assert figures(Burst(bumps=bumps))["rail_excursion_v"] == pytest.approx(0.09, **APPROX)
 
 
+def test_rail_bump_in_the_closing_hold_is_an_excursion():
+    burst = Burst(bumps={"clamp_source": (Burst().burst_end + 150.0, 0.08)})
+    assert figures(burst)["clamp_source_excursion_v"] == pytest.approx(0.08, **APPROX)
+
+
 def test_rail_bump_outside_the_burst_is_not_an_excursion():
     burst = Burst(bumps={"gate_low": (100.0, 0.5)})        # before the opening
     assert figures(burst)["gate_low_excursion_v"] < 1e-9
@@ -186,6 +191,70 @@ def test_no_opening_mid_fails():
     vectors["mid_source_on"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError, match="opening mid"):
         burst_figures(vectors, VHIGH, VMID, VDD)
+
+
+# IDLE LEVEL
+def idle_vectors(out_points, release_ns=1100.0, end_ns=3500.0):
+    """One sink enable falling at 1000 ns, recharge rising at release_ns, out as given (ns, V)."""
+    t = np.arange(0.0, end_ns + 0.05, 0.1)
+    enable = np.where(t < 1000.0, VDD, 0.0)
+    recharge = np.where(t < release_ns, 0.0, VDD)
+    times, values = zip(*out_points)
+    vectors = {"time": t * 1e-9, "out": np.interp(t, times, values), "recharge": recharge,
+               "mid_sink_on": enable}
+    for name in ("high_on", "mid_source_on", "low_on"):
+        vectors[name] = np.zeros_like(t)
+    return vectors
+
+
+def test_idle_offset_is_the_operating_point_less_vmid():
+    f = rest_figures(idle_vectors([(0.0, 5.03), (3500.0, 5.03)]), VMID, VDD)
+    assert f["idle_offset_v"] == pytest.approx(0.03, abs=1e-9)
+    f = rest_figures(idle_vectors([(0.0, 4.96), (3500.0, 4.96)]), VMID, VDD)
+    assert f["idle_offset_v"] == pytest.approx(-0.04, abs=1e-9)
+
+
+def test_settling_is_read_2_us_after_the_release():
+    # out 0.5 V off its rest at the release, back linearly by 3100 ns, so 25 mV off at 3100 - 100
+    points = [(0.0, 5.0), (1000.0, 5.5), (1100.0, 5.5), (3200.0, 5.0), (3500.0, 5.0)]
+    f = rest_figures(idle_vectors(points), VMID, VDD)
+    assert f["release_settle_v"] == pytest.approx(0.5 * 100 / 2100, abs=1e-4)
+    assert f["quiet_after_edge_us"] == pytest.approx((3200.0 - 42.0 - 1000.0) * 1e-3, abs=1e-4)
+
+
+def test_quiet_time_counts_from_the_last_enable_edge():
+    # out back within 10 mV at 1500 ns on a 1 V / 500 ns ramp: 1495 ns, 0.495 us after the edge
+    points = [(0.0, 5.0), (1000.0, 4.0), (1500.0, 5.0), (3500.0, 5.0)]
+    assert rest_figures(idle_vectors(points), VMID, VDD)["quiet_after_edge_us"] == pytest.approx(0.495, abs=1e-4)
+
+
+def test_idle_figures_fail_on_a_short_run_or_no_release():
+    with pytest.raises(MeasureError, match="2 us after the release"):
+        rest_figures(idle_vectors([(0.0, 5.0), (3500.0, 5.0)], end_ns=3000.0), VMID, VDD)
+    with pytest.raises(MeasureError, match="never rises"):
+        rest_figures(idle_vectors([(0.0, 5.0), (3500.0, 5.0)], release_ns=900.0), VMID, VDD)
+    with pytest.raises(MeasureError, match="not within 10 mV"):
+        rest_figures(idle_vectors([(0.0, 5.0), (3500.0, 5.3)]), VMID, VDD)
+    vectors = idle_vectors([(0.0, 5.0), (3500.0, 5.0)])
+    del vectors["recharge"]
+    with pytest.raises(MeasureError, match="recharge missing"):
+        rest_figures(vectors, VMID, VDD)
+
+
+# MIM VOLTAGE
+@pytest.mark.parametrize("order", [1, -1])
+def test_mim_voltage_is_the_worst_across_each_block(order):
+    mims = [Device("xdut.xhigh.xc1", "sky130_fd_pr__cap_mim_m3_1", ["d", "s"]),     # 6 V at t = 3
+            Device("xdut.xmid.xc2", "sky130_fd_pr__cap_mim_m3_2", ["a", "b"]),      # 1.2 V at t = 1
+            Device("xdut.xmid.xc3", "sky130_fd_pr__cap_mim_m3_1", ["g", "0"])]      # 5 V
+    others = [Device("xdut.xmid.xr", "sky130_fd_pr__res_xhigh_po", ["d", "0"])] + LV
+    f = mim_figures(stress_vectors(), (mims + others)[::order])
+    assert f == pytest.approx({"mim_high_v": 6.0, "mim_mid_v": 5.0, "mim_v": 6.0})
+
+
+def test_mim_figures_need_a_mim():
+    with pytest.raises(MeasureError, match="no MIM"):
+        mim_figures(stress_vectors(), LV + HV)
 
 
 # STRESS
@@ -256,6 +325,7 @@ CELLS = """\
 .subckt high_switch gate_high out vhigh
 XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XMCAS out gate_high drain vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
+XC1 gate drain sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 .ends high_switch
 .subckt pulser high_on mid_sink_on mid_source_on low_on recharge out vhigh vmid vdd vss
 xhigh gate_high out vhigh high_switch
@@ -266,7 +336,7 @@ RAILS = {"SIGNOFF_VHIGH": "10", "SIGNOFF_VMID": "5", "SIGNOFF_VDD": "1.8"}
 
 
 def bench_dir(tmp_path, burst=None, cells=CELLS):
-    vectors = (burst or Burst(charges={9: 1.35})).vectors()
+    vectors = (burst or Burst(charges={9: 1.35}, tail=2100.0)).vectors()
     # the input gate 1.1 V below vhigh and 0.1 V below its drain, stepping down 0.3 V once
     t = vectors["time"]
     vectors["xdut.xhigh.gate"] = vectors["xdut.xhigh.drain"] - 0.1 - 0.3 * (np.abs(t - 500e-9) < 1e-9)
@@ -292,6 +362,11 @@ def test_command_line_prints_every_figure(tmp_path):
     assert f["hv_vds_v"] == pytest.approx(8.4, abs=1e-5)
     assert {"rail_excursion_v", "delay_low_ns", "cascode_vgs_sink_v"} <= set(f)
     assert f["timepoints"] == 41000 and f["analysis_time_s"] == pytest.approx(80.5)
+    # the input gate 0.1 to 0.4 V below its drain
+    assert f["mim_high_v"] == pytest.approx(0.4, abs=1e-5) and f["mim_v"] == pytest.approx(0.4, abs=1e-5)
+    assert f["idle_offset_v"] == pytest.approx(0.0, abs=1e-9)
+    assert f["release_settle_v"] == pytest.approx(0.0, abs=1e-9)
+    assert f["quiet_after_edge_us"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_command_line_takes_the_folder_and_rails_as_arguments(tmp_path):
@@ -337,7 +412,8 @@ def test_eight_periods_are_measured_when_asked_for():
 
 def test_command_line_takes_the_period_count(tmp_path):
     folder = bench_dir(tmp_path, burst=Burst(periods=8))
-    result = run_script("burst_measure.py", "--periods", "8", env={"SIGNOFF_DIR": str(folder), **RAILS})
+    result = run_script("burst_measure.py", "--periods", "8", "--no-release",
+                        env={"SIGNOFF_DIR": str(folder), **RAILS})
     assert result.returncode == 0, result.stderr
     assert "plateaus = 32" in result.stdout
     result = run_script("burst_measure.py", env={"SIGNOFF_DIR": str(folder), **RAILS})

@@ -6,6 +6,7 @@ from helpers import CASES
 from rawwrite import header, raw_bytes, write_raw
 
 REAL = CASES / "ngspice_tran.bin"   # written by ngspice-45 from tests/cases/ngspice_tran.sp
+REAL_OP = CASES / "ngspice_op.bin"   # written by ngspice-45 from tests/cases/ngspice_op.sp
 
 
 def test_reads_a_real_ngspice_file_with_known_values():
@@ -79,6 +80,22 @@ def test_single_point_fails(tmp_path):
     path = write_raw(tmp_path / "b.raw", {"time": [0.0], "out": [1.0]})
     with pytest.raises(rawfile.RawError, match="1 points"):
         rawfile.read(path)
+
+
+def test_reads_a_real_operating_point_with_known_values():
+    # the dc value, not the ramp's start; three quarters of vdd on the divider's inner node
+    v = rawfile.read(REAL_OP, operating_point=True)
+    assert set(v) == {"vdd", "xdut.mid", "i(vsup)"}
+    assert v["vdd"] == pytest.approx([1.8])
+    assert v["xdut.mid"] == pytest.approx([1.35])
+    assert v["i(vsup)"] == pytest.approx([-1.8 / 4e3])
+
+
+def test_operating_point_and_transient_are_not_taken_for_each_other():
+    with pytest.raises(rawfile.RawError, match="1 points"):
+        rawfile.read(REAL_OP)
+    with pytest.raises(rawfile.RawError, match="single operating point"):
+        rawfile.read(REAL, operating_point=True)
 
 
 def test_file_without_time_fails(tmp_path):

@@ -33,14 +33,14 @@ def triangle(t, centre, half_width, height):
 
 
 def startup_case(starts=None, bias_ends=None, end=40.0, lv_peak=1.5, hv_peak=4.0,
-                 ties=None, bias_extra=None, step=0.05):
+                 ties=None, bias_extra=None, step=0.05, reference=0.48):
     """Times in us. Each supply ramps from 0 in 10 us from its start (1 us by
     default), so it is within 1% of its final value 0.1 us before its ramp ends.
     Each bias rail runs to 0.5 V short of its final value by 1 us before its end
     time (14 us by default), then to its final value at 0.5 V/us: within 50 mV
     0.1 us before its end time. lv_peak and hv_peak are the peaks of the one
     1.8 V device's drain-gate voltage (at 5 us) and the g5v0d10v5 device's
-    gate-source voltage (at 6 us)."""
+    gate-source voltage (at 6 us). The reference voltage rises to its value by 14 us."""
     starts = {**{name: 1.0 for name in SUPPLY_FINAL}, **(starts or {})}
     bias_ends = {**{rail: 14.0 for rail in BIAS_RAILS}, **(bias_ends or {})}
     corners = [np.arange(0.0, end + step / 2, step), [5.0, 6.0]]
@@ -56,6 +56,7 @@ def startup_case(starts=None, bias_ends=None, end=40.0, lv_peak=1.5, hv_peak=4.0
         v[f"xdut.{rail}"] = np.interp(t, [0.0, e - 1.0, e], [0.0, final - 0.5, final])
     for rail, extra in (bias_extra or {}).items():
         v[f"xdut.{rail}"] = v[f"xdut.{rail}"] + extra(t)
+    v["xdut.xbias.s1"] = np.interp(t, [0.0, 14.0], [0.0, reference])
     v["xdut.lvd"] = triangle(t, 5.0, 0.5, lv_peak)
     v["xdut.lvg"] = np.zeros_like(t)
     v["xdut.hvg"] = triangle(t, 6.0, 0.5, -hv_peak)
@@ -165,10 +166,62 @@ def test_a_case_without_ties_gives_no_tie_figure():
                       "lv_stress_all_v", "hv_vgs_all_v", "settle_all_us"}
 
 
+# DESIGNED OPERATING POINT
+def operating_point(shifts=None, reference=0.48):
+    """Every supply and bias rail at its final value, a rail moved by shifts[rail] volts."""
+    point = {name: np.array([value]) for name, value in SUPPLY_FINAL.items()}
+    for rail, final in BIAS_FINAL.items():
+        point[f"xdut.{rail}"] = np.array([final + (shifts or {}).get(rail, 0.0)])
+    point["xdut.xbias.s1"] = np.array([reference])
+    return point
+
+
+def test_rail_error_is_the_largest_distance_from_the_design():
+    # the synthetic clamp offsets are all 1.3 V; the design has gate_low 40 mV lower
+    f = startup_figures([("all", startup_case())], DEVICES, operating_point({"gate_low": -0.04}))
+    assert f["rail_error_v"] == pytest.approx(0.04)
+    assert f["rail_error_all_v"] == pytest.approx(0.04)
+    assert f["clamp_offset_min_v"] == pytest.approx(1.3) and f["clamp_offset_max_v"] == pytest.approx(1.3)
+    assert f["reference_min_v"] == pytest.approx(0.48) and f["reference_op_v"] == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clamp_offsets_and_reference_take_the_worst_case(order):
+    # clamp_high 0.1 V above its design is a 1.2 V offset; clamp_source 0.05 V below is 1.35 V
+    low = startup_case(bias_extra={"clamp_high": lambda t: 0.1 * (t > 15.0)}, reference=0.05)
+    high = startup_case(bias_extra={"clamp_source": lambda t: -0.05 * (t > 15.0)})
+    cases = [("vhigh_last_low", low), ("vdd_last_high", high)][::order]
+    f = startup_figures(cases, DEVICES, operating_point())
+    assert f["clamp_offset_min_v"] == pytest.approx(1.2)
+    assert f["clamp_offset_max_v"] == pytest.approx(1.35)
+    assert f["rail_error_v"] == pytest.approx(0.1)
+    assert f["rail_error_vdd_last_high_v"] == pytest.approx(0.05)
+    assert f["reference_min_v"] == pytest.approx(0.05)
+    assert f["reference_vhigh_last_low_v"] == pytest.approx(0.05)
+    assert f["reference_vdd_last_high_v"] == pytest.approx(0.48)
+
+
+def test_clamp_offsets_of_the_low_and_sink_rails():
+    # clamp_low is read from vss, clamp_sink from vmid: each 0.1 V high is 1.4 V
+    case = startup_case(bias_extra={"clamp_low": lambda t: 0.1 * (t > 15.0),
+                                    "clamp_sink": lambda t: 0.1 * (t > 15.0)})
+    f = startup_figures([("all", case)], DEVICES, operating_point())
+    assert f["clamp_offset_max_v"] == pytest.approx(1.4) and f["clamp_offset_min_v"] == pytest.approx(1.3)
+
+
+def test_a_missing_reference_fails():
+    case = startup_case()
+    del case["xdut.xbias.s1"]
+    with pytest.raises(MeasureError, match="xdut.xbias.s1 missing"):
+        startup_figures([("all", case)], DEVICES, operating_point())
+
+
 # FILES AND COMMAND LINE
-def bench_dir(folder, cases=None, cells=CELLS):
+def bench_dir(folder, cases=None, cells=CELLS, designed=True):
     for case, vectors in (cases or {"all_low": startup_case()}).items():
         write_raw(folder / f"startup_{case}.raw", vectors)
+    if designed:
+        write_raw(folder / "bias_op.raw", operating_point(), plotname="Operating Point")
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(RUN)
     return folder
@@ -197,7 +250,11 @@ def test_command_line_prints_worst_and_each_case(tmp_path):
         "lv_stress_v": 1.7, "hv_vgs_v": 4.4, "settle_us": 25.9 - 20.9,
         "lv_stress_all_low_v": 1.7, "hv_vgs_all_low_v": 4.0, "settle_all_low_us": 3.0,
         "lv_stress_vmid_first_high_v": 1.5, "hv_vgs_vmid_first_high_v": 4.4,
-        "settle_vmid_first_high_us": 5.0, "tie_high_ua": 1.5}, rel=1e-5)
+        "settle_vmid_first_high_us": 5.0, "tie_high_ua": 1.5,
+        "rail_error_v": 0.0, "clamp_offset_max_v": 1.3, "clamp_offset_min_v": 1.3,
+        "reference_min_v": 0.48, "reference_op_v": 0.48,
+        "rail_error_all_low_v": 0.0, "reference_all_low_v": 0.48,
+        "rail_error_vmid_first_high_v": 0.0, "reference_vmid_first_high_v": 0.48}, rel=1e-5, abs=1e-9)
 
 
 def test_command_line_takes_the_folder_as_argument(tmp_path):
@@ -216,6 +273,11 @@ def failure(folder):
 def test_command_line_fails_without_case_files(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     assert "no startup_<case>.raw" in failure(tmp_path)
+
+
+def test_command_line_fails_without_the_operating_point(tmp_path):
+    bench_dir(tmp_path, designed=False)
+    assert "bias_op.raw" in failure(tmp_path)
 
 
 def test_command_line_fails_on_a_garbled_case(tmp_path):
