@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots
+.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots layout_plots
 
 all: rtl layout
 
@@ -88,6 +88,12 @@ hd2_sweep: rtl
 	signoff sim crossings/zanthra.toml model --samples 0 -j 4 --corner $(SWEEP_CORNERS) --out build/hd2_sweep
 	$(PYTHON) scripts/hd2_sweep.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(corner)=build/hd2_sweep/spec/model/$(corner)) \
 	    -o build/hd2_sweep/table.md
+
+# LAYOUT PLOTS
+layout_plots: layout
+	for gds in $(LAYOUTS); do \
+	    $(PYTHON) scripts/plot_layout.py $$gds -o doc/layout_$$(basename $$gds .gds).png || exit 1; \
+	done
 
 # DATASHEET CURVES
 # The burst at the three corners and start-up at tt, high and low switches extracted.
