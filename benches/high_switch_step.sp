@@ -1,6 +1,6 @@
 * High switch step: one 5 V rise from vmid to vhigh into the piezo load
 
-* the pulser netlist holds high_switch_wells
+* the pulser netlist holds the well junctions of the drawn blocks
 .include circuits/pulser.spice
 .include circuits/cascode_bias.spice
 .include circuits/recharge_shifter.spice
@@ -15,8 +15,8 @@ Vdd vdd 0 {vdd}
 * recharge is released at 50 ns, 250 ns ahead of the enable
 Vrecharge recharge_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 Vhigh_on high_drive 0 pwl(0 0 300n 0 300.1n {vdd})
-Xrecharge_buffer recharge_drive recharge vdd 0 sequencer_buffer
-Xhigh_buffer high_drive high_on vdd 0 sequencer_buffer
+Xrecharge_buffer recharge_drive recharge vdd 0 sequencer_output wire_r=30.0 wire_c=0.92f
+Xhigh_buffer high_drive high_on vdd 0 sequencer_output wire_r=18.6 wire_c=0.22f
 
 * HIGH SWITCH WITH ITS BIAS AND RECHARGE
 Xhigh high_on charge_high_n clamp_high gate_high out vhigh vdd 0 high_switch
@@ -24,7 +24,8 @@ Xhigh_wells clamp_high vhigh 0 high_switch_wells
 Xbias clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh vmid vdd 0
 + cascode_bias
 Xrecharge recharge charge_high_n charge_sink charge_source_n vhigh vmid vdd 0 recharge_shifter
-XRBL out vmid 0 sky130_fd_pr__res_xhigh_po W=0.69 L=70
+Xrecharge_wells xrecharge.on_feed xrecharge.sink_feed vmid 0 recharge_shifter_wells
+XRBL out vmid 0 sky130_fd_pr__res_xhigh_po W=5.73 L=14
 
 * PIEZO
 Cclamped out 0 50p

@@ -1,6 +1,7 @@
 * Zanthra low switch: one 5 V step from vmid down to 0 into the piezo load
 
 .include circuits/cascode_bias.spice
+.include benches/sequencer_drive.inc
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -18,24 +19,16 @@ Cclamp_source clamp_source 0 50f
 Cgate_source gate_source 0 50f
 
 * INPUT
-* the sequencer's output buffer: two inverters and 100 ohm
+* through the sequencer's own output cell and port wire
 Vlow_drive low_drive 0 pwl(0 0 100n 0 100.1n {vdd})
-Xbuffer low_drive low_on vdd 0 step_buffer
-
-.subckt step_buffer in out vdd vss
-XMn1 middle in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMn2 driven middle vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMp2 driven middle vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
-Rseries driven out 100
-.ends step_buffer
+Xbuffer low_drive low_on vdd 0 sequencer_output wire_r=21.4 wire_c=0.35f
 
 * SWITCH
 Xdut low_on clamp_low gate_low out vdd 0 low_switch
 
 * OUTPUT AT VMID
 * the pulser's bleeder holds the idle output, and .ic starts the piezo there
-XRBL out vmid 0 sky130_fd_pr__res_xhigh_po W=0.69 L=70
+XRBL out vmid 0 sky130_fd_pr__res_xhigh_po W=5.73 L=14
 .ic v(out)={vmid} v(motional_a)={vmid}
 
 * PIEZO

@@ -1,6 +1,6 @@
 * Zanthra average power at the 5 kHz burst rate
 
-* the pulser netlist holds high_switch_wells
+* the pulser netlist holds the well junctions of the drawn blocks
 .include circuits/pulser.spice
 .include benches/sequencer_drive.inc
 
@@ -23,9 +23,11 @@ xhigh high_on charge_high_n clamp_high gate_high out vhigh_high vdd_high 0 high_
 xhigh_wells clamp_high vhigh_high 0 high_switch_wells
 xlow low_on clamp_low gate_low out vdd_low 0 low_switch
 xmid mid_sink_on mid_source_on charge_sink charge_source_n clamp_sink gate_sink clamp_source gate_source out vmid_mid vdd_mid 0 mid_switch
+xmid_wells clamp_source out xmid.source_cascode vmid_mid 0 mid_switch_wells
 xbias clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh_bias vmid_bias vdd_bias 0 cascode_bias
 xrecharge recharge charge_high_n charge_sink charge_source_n vhigh_recharge vmid_recharge vdd_recharge 0 recharge_shifter
-XRBL out vmid_bleeder 0 sky130_fd_pr__res_xhigh_po W=0.69 L=70
+xrecharge_wells xrecharge.on_feed xrecharge.sink_feed vmid_recharge 0 recharge_shifter_wells
+XRBL out vmid_bleeder 0 sky130_fd_pr__res_xhigh_po W=5.73 L=14
 CWOUT out 0 0.8p
 CWGH gate_high 0 50f
 CWGL gate_low 0 50f

@@ -105,13 +105,6 @@ Cport out vss {wire_c}
 Cinterblock out vss 10f
 .ends sequencer_output
 
-.subckt sequencer_buffer in out vdd_logic vss
-Xinv1 in middle vdd_logic vss sequencer_inverter_small
-XMn2 driven middle vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMp2 driven middle vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
-Rseries driven out 100
-.ends sequencer_buffer
-
 .subckt sequencer_inverter_small in out vdd_logic vss
 XMn out in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMp out in vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

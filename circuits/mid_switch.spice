@@ -31,7 +31,6 @@ XMSCAS sink_cascode gate_sink sink_drain vmid sky130_fd_pr__nfet_g5v0d10v5 W=500
 * SINK BLOCKING DIODE
 * gate-shorted nfet in its own deep n-well, anode on out; the drain is the cathode
 XMSD sink_cascode out out out sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100 ; scaled with its cascode
-XSDNW vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
 
 * SOURCE DRIVER
 * inverting, so a high enable pulls the shifted gate down from vmid
@@ -46,9 +45,8 @@ XMOCH source_gate charge_source_n vmid vmid sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf
 XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 ad=181 ps=1308 pd=1308 ; as the high input
 
 * SOURCE CLAMP
-* p-well on clamp_source inside the block's deep n-well on vmid
+* p-well on clamp_source inside a deep n-well on vmid; its junctions are in the pulser netlist
 XMOCL source_drain source_gate clamp_source clamp_source sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum size, holds the off drain against leakage only
-DOPW clamp_source vmid pw_dnw area=25 pj=20
 
 * SOURCE CASCODE
 XMOCAS source_cascode gate_source source_drain vmid sky130_fd_pr__pfet_g5v0d10v5 W=1200 L=0.5 nf=60 as=600 ad=600 ps=2520 pd=2520 ; as the high cascode
@@ -56,19 +54,5 @@ XMOCAS source_cascode gate_source source_drain vmid sky130_fd_pr__pfet_g5v0d10v5
 * SOURCE BLOCKING DIODE
 * anode on the cascode drain, cathode on out
 XMOD out source_cascode source_cascode source_cascode sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 as=250 ad=250 ps=1100 pd=1100 ; as the sink diode
-XODNW vss source_cascode sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=160
-
-* BLOCK DEEP N-WELL
-* sink input, sink cascode and source clamp p-wells sit in it; the sink p-well is on vmid too
-XMDNW vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=2500 perim=200
-
-* WELL JUNCTION MODEL
-* The kit's pw2dn junction without its series resistance. The kit's rs of 900e-12 comes to about
-* 36 pohm at this area, and rounding at that internal node leaves a false conductance of a few uS
-* from the clamp rail to ground, which held the rail about 4.3 V off after power-up.
-.model pw_dnw d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
-+ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 ik={2.08e-9/1e-12}
-+ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3 tref=30 gap1=0.000473 gap2=1110
 
 .ends mid_switch

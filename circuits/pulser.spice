@@ -5,17 +5,25 @@ xhigh high_on charge_high_n clamp_high gate_high out vhigh vdd vss high_switch
 xhigh_wells clamp_high vhigh vss high_switch_wells
 xlow low_on clamp_low gate_low out vdd vss low_switch
 xmid mid_sink_on mid_source_on charge_sink charge_source_n clamp_sink gate_sink clamp_source gate_source out vmid vdd vss mid_switch
+* The well junctions of a drawn block are added beside it, since Magic extracts no well diodes. A
+* junction on an inner net reaches it by its hierarchical name, which the extracted block keeps,
+* since its netlist takes the schematic's net names.
+xmid_wells clamp_source out xmid.source_cascode vmid vss mid_switch_wells
 
 * BIAS AND RECHARGE
 xbias clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh vmid vdd vss cascode_bias
 xrecharge recharge charge_high_n charge_sink charge_source_n vhigh vmid vdd vss recharge_shifter
+xrecharge_wells xrecharge.on_feed xrecharge.sink_feed vmid vss recharge_shifter_wells
 
 * BLEEDER
-* about 200 kohm, holds the idle output at vmid between bursts
-XRBL out vmid vss sky130_fd_pr__res_xhigh_po W=0.69 L=70
+* The off cascodes pass a few uA at their replica current density, in at fast and out at tt and
+* slow, so the bleeder is kept near 5 kohm to hold the idle output within about 15 mV of vmid. It
+* costs about 15 uW at 5 kHz bursts, since it carries current only while out is away from vmid.
+XRBL out vmid vss sky130_fd_pr__res_xhigh_po W=5.73 L=14 ; about 5 kohm, 0.17 mA/um at 5 V
 
-* ESTIMATED WIRE LOADS
-* until the blocks are drawn: the output bus across four switches and the pad
+* ESTIMATED WIRING BETWEEN BLOCKS
+* Every block is drawn and extracted, but the blocks are not yet placed together, so the output bus
+* across the four switches and the pad, and each rail's route between blocks, are estimates.
 CWOUT out vss 0.8p
 CWGH gate_high vss 50f
 CWGL gate_low vss 50f
@@ -43,3 +51,31 @@ XDNW vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=21.25 perim=18.4
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3 tref=30 gap1=0.000473 gap2=1110
 
 .ends high_switch_wells
+
+* WELL JUNCTIONS OF THE MID SWITCH
+* As for the high switch. The source diode's deep n-well sits on the block's inner node
+* source_cascode, which the instance reaches by its hierarchical name (xmid.source_cascode).
+.subckt mid_switch_wells clamp_source out source_cascode vmid vss
+DOPW clamp_source vmid pw_dnw area=6.5 pj=10.2
+XSDNW vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=788.2 perim=112.3
+XODNW vss source_cascode sky130_fd_pr__model__parasitic__diode_ps2dn area=788.2 perim=112.3
+* the sink cascode, thin sink input and source clamp deep n-wells together
+XMDNW vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=1102.4 perim=201.6
+
+* the same junction model as in high_switch_wells, which this subcircuit cannot reach
+.model pw_dnw d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 ik={2.08e-9/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3 tref=30 gap1=0.000473 gap2=1110
+
+.ends mid_switch_wells
+
+* WELL JUNCTIONS OF THE RECHARGE SHIFTER
+* As for the high switch. The blocking diodes' deep n-wells sit on the block's inner nodes on_feed
+* and sink_feed, which the instance reaches by their hierarchical names. Areas and perimeters are
+* the drawn deep n-wells.
+.subckt recharge_shifter_wells on_feed sink_feed vmid vss
+Xon_block_well vss on_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=37.31 perim=24.54
+Xsink_block_well vss sink_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=37.31 perim=24.54
+Xwell_substrate vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=147.75 perim=51.64
+.ends recharge_shifter_wells

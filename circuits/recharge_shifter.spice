@@ -23,18 +23,19 @@ XMon_ref on_ref on_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=
 XRon_ref on_ref vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=1723                                              ; 12.7 Mohm
 XMon_out on_feed on_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; 1:1 with the reference
 XMon_block charge_sink on_feed on_feed on_feed sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; p-well junction, zero Vgs
-Xon_block_well vss on_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16
 XMsink_top charge_sink charge_sink sink_on vmid sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; in the vmid p-well
 XMsink_on sink_on sink_on vmid vmid sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; second of the two stacked diodes
 
 * RAIL-GOOD SENSE
 * Both taps must be above an nfet_g5v0d10v5 threshold before sense falls, which happens at roughly
-* 70% of the lowest rails. The delay node then needs about 6 us to fall, so a 10 us ramp has finished
-* before the off currents may flow.
+* 70% of the lowest rails. The delay node then needs about 8 us to fall, so a 10 us ramp has finished
+* before the off currents may flow. Its 20 us time constant also covers vdd ramping last, when sense is
+* already low: the node follows vdd through the MIM and the gates are armed only once vdd has arrived,
+* since a gate armed earlier is kicked beyond its rail by the rest of its driver's rise.
 XRsense vdd sense vss sky130_fd_pr__res_xhigh_po W=0.35 L=678                  ; 5 Mohm, 0.36 uA while the rails are good
 XMsense_high sense tap_high sense_stack vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; long, so the threshold sets the trip point
 XMsense_mid sense_stack tap_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as XMsense_high
-XRdelay sense sense_delayed vss sky130_fd_pr__res_xhigh_po W=0.35 L=475        ; 3.5 Mohm
+XRdelay sense sense_delayed vss sky130_fd_pr__res_xhigh_po W=0.35 L=1359       ; 10 Mohm
 XCdelay vdd sense_delayed sky130_fd_pr__cap_mim_m3_1 W=32 L=32                  ; 2 pF to vdd, so the node starts high with vdd
 
 * ARM GATE
@@ -63,15 +64,14 @@ XMhigh_off charge_high_n high_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=10 
 XMsink_feed feed_stack high_ref vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 1:1 with XMhigh_ref
 XMfeed_cascode sink_feed tap_half feed_stack vhigh sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; holds feed_stack up when vmid is absent
 XMsink_block sink_ref sink_feed sink_feed sink_feed sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; p-well junction, zero Vgs
-Xsink_block_well vss sink_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16
 XRsink_feed sink_feed vmid vss sky130_fd_pr__res_xhigh_po W=0.35 L=1359        ; 10 Mohm to vmid, so the feed starts near its working level
 
 * SINK OFF CURRENT
-* Thin nfets in a p-well on vmid; their deep n-well is also on vmid.
+* Thin nfets in a p-well on vmid; their deep n-well is also on vmid. The three deep n-wells of the
+* block meet the substrate through junctions kept in the pulser netlist.
 XMsink_ref sink_ref sink_ref vmid vmid sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; mirror diode on vmid
 XRsink_ref sink_ref vmid vss sky130_fd_pr__res_xhigh_po W=0.35 L=272           ; 2 Mohm
 XMsink_off charge_sink sink_ref vmid vmid sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 4:1, long for low leakage
-Xwell_substrate vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 
 * SOURCE OFF CURRENT
 XMsource_switch source_ref off_enable source_degen vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; thick, because source_ref sits near vmid

@@ -139,7 +139,7 @@ class Drawing:
         first, last = metals.index(lower), metals.index(upper)
         for level in range(first, last + 1):
             self.box(metals[level], x1, y1, x2, y2)
-        margin = {"mcon": 0.0, "via1": 0.06, "via2": 0.04, "via3": 0.06, "via4": 0.19}
+        margin = {"mcon": 0.0, "via1": 0.06, "via2": 0.065, "via3": 0.065, "via4": 0.19}
         for level in range(first, last):
             cut = vias[metals[level]]
             self.cuts(cut, x1 + margin[cut], y1 + margin[cut], x2 - margin[cut], y2 - margin[cut])

@@ -1,112 +1,26 @@
 import sys
 
-import klayout.db as db
+from drawing import Drawing
 
-LAYERS = {
-    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "hvi": (75, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("high_switch")
-index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-nwell = db.Region()
+drawing = Drawing("high_switch")
+box, cuts, label = drawing.box, drawing.cuts, drawing.label
+strap_column, strap_row, tap_row = drawing.strap_column, drawing.strap_row, drawing.tap_row
+poly_bar, fingers, ring = drawing.poly_bar, drawing.fingers, drawing.ring
 
 
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def box(layer, x1, y1, x2, y2):
-    shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    top.shapes(index[layer]).insert(shape)
-
-
-def cuts(layer, x1, y1, x2, y2, pitch=None):
-    """As many cuts as fit in the box, centred, at the minimum spacing or a given pitch."""
-    size, space = CUTS[layer]
-    step = max(pitch or 0, size + space)
-    spans = []
-    for low, high in ((x1, x2), (y1, y2)):
-        count = max(1, int((high - low - size) / step + 1e-6) + 1)
-        start = (low + high) / 2 - ((count - 1) * step + size) / 2
-        spans.append([start + i * step for i in range(count)])
-    for x in spans[0]:
-        for y in spans[1]:
-            box(layer, x, y, x + size, y + size)
-
-
-def label(layer, name, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(name, nm(x), nm(y)))
-
-
-def strap_column(x, y1, y2, vias=()):
-    """Contacted source or drain strip: licon, li, mcon and a 0.26 um met1 strip, with via1 in the given spans."""
-    cuts("licon", x - 0.085, y1 + 0.06, x + 0.085, y2 - 0.06)
-    box("li", x - 0.085, y1 - 0.02, x + 0.085, y2 + 0.02)
-    cuts("mcon", x - 0.085, y1 + 0.06, x + 0.085, y2 - 0.06)
-    box("met1", x - 0.13, y1, x + 0.13, y2)
-    for low, high in vias:
-        cuts("via1", x - 0.075, low, x + 0.075, high)
-
-
-def strap_row(x1, x2, y, met1=(None, None), vias=()):
-    """Contacted horizontal strip centred on y (tap or poly bar): licon, li, mcon and met1, with via1 in x spans."""
-    cuts("licon", x1 + 0.1, y - 0.085, x2 - 0.1, y + 0.085)
-    box("li", x1, y - 0.085, x2, y + 0.085)
-    cuts("mcon", x1 + 0.1, y - 0.085, x2 - 0.1, y + 0.085)
-    box("met1", met1[0] if met1[0] is not None else x1 - 0.05, y - 0.155,
-        met1[1] if met1[1] is not None else x2 + 0.05, y + 0.155)
-    for low, high in vias:
-        cuts("via1", low, y - 0.075, high, y + 0.075)
-
-
-def tap_row(x1, x2, y, implant, **wiring):
-    box("tap", x1, y - 0.205, x2, y + 0.205)
-    box(implant, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    strap_row(x1, x2, y, **wiring)
-
-
-def poly_bar(x1, x2, y, **wiring):
-    box("poly", x1, y - 0.225, x2, y + 0.225)
-    box("npc", x1, y - 0.185, x2, y + 0.185)
-    strap_row(x1, x2, y, **wiring)
-
-
-def fingers(x0, y0, count, width, length, implant, gate_low, gate_high, vias):
-    """Vertical fingers on one diffusion; strip k takes via1 in the spans vias[k % 2]."""
-    pitch = length + 0.29
-    right = x0 + count * pitch + 0.29
-    box("diff", x0, y0, right, y0 + width)
-    box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
-    for k in range(count + 1):
-        centre = x0 + 0.145 + k * pitch
-        strap_column(centre, y0, y0 + width, vias[k % 2])
-        if k < count:
-            box("poly", centre + 0.145, gate_low, centre + 0.145 + length, gate_high)
-
-
-def ring(x1, y1, x2, y2, met1=True):
-    """Substrate tap ring on vss, 0.41 um wide, outer edges given."""
-    sides = ((x1, y1, x2, y1 + 0.41), (x1, y2 - 0.41, x2, y2), (x1, y1, x1 + 0.41, y2), (x2 - 0.41, y1, x2, y2))
-    for bx1, by1, bx2, by2 in sides:
-        box("tap", bx1, by1, bx2, by2)
-        box("psdm", bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
-        box("li", bx1 + 0.12, by1 + 0.12, bx2 - 0.12, by2 - 0.12)
-        if met1:
-            box("met1", bx1 + 0.06, by1 + 0.06, bx2 - 0.06, by2 - 0.06)
-    # Cuts stop short of the corners, where the sides overlap.
-    for bx1, by1, bx2, by2 in ((x1 + 0.2, y1 + 0.12, x2 - 0.2, y1 + 0.29), (x1 + 0.2, y2 - 0.29, x2 - 0.2, y2 - 0.12),
-                               (x1 + 0.12, y1 + 0.8, x1 + 0.29, y2 - 0.8), (x2 - 0.29, y1 + 0.8, x2 - 0.12, y2 - 0.8)):
-        cuts("licon", bx1, by1, bx2, by2, pitch=0.5)
-        if met1:
-            cuts("mcon", bx1, by1, bx2, by2, pitch=0.5)
+def resistor(x, y0, width, length):
+    """Vertical res_xhigh_po bar centred on x, body from y0; each head is a 2 um licon slot under li and met1."""
+    bottom, top = y0 - 2.08, y0 + length + 2.08
+    box("poly", x - width / 2, bottom, x + width / 2, top)
+    box("polyres", x - width / 2, y0, x + width / 2, y0 + length)
+    box("urpm", x - max(width / 2 + 0.2, 0.635), bottom - 0.2, x + max(width / 2 + 0.2, 0.635), top + 0.2)
+    box("npc", x - width / 2 - 0.095, bottom - 0.095, x + width / 2 + 0.095, top + 0.095)
+    box("psdm", x - width / 2 - 0.11, bottom - 0.11, x + width / 2 + 0.11, top + 0.11)
+    for low, high in ((bottom, y0 + 0.08), (y0 + length - 0.08, top)):
+        box("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
+        box("li", x - width / 2, low, x + width / 2, high)
+        cuts("mcon", x - width / 2, low + 0.06, x + width / 2, high - 0.06)
+        box("met1", x - width / 2, low, x + width / 2, high)
 
 
 # INPUT AND CASCODE ROWS
@@ -172,10 +86,9 @@ box("met2", 27.3, 2.05, 29.9, 2.65)
 
 # WELLS
 # The thick-oxide well is on vhigh like the thin ones, but it must still stay 2 um from them (nwell.8).
-nwell.insert(db.Box(nm(-1.2), nm(-2.0), nm(24.5), nm(7.4)))
-nwell.insert(db.Box(nm(DEEP[0] - 0.4), nm(DEEP[1] - 0.4), nm(DEEP[2] + 0.4), nm(DEEP[3] + 0.4)))
-nwell -= db.Region(db.Box(*(nm(v) for v in HOLE)))
-top.shapes(index["nwell"]).insert(nwell.merged())
+box("nwell", -1.2, -2.0, 24.5, 7.4)
+box("nwell", DEEP[0] - 0.4, DEEP[1] - 0.4, DEEP[2] + 0.4, DEEP[3] + 0.4)
+drawing.cut_out("nwell", *HOLE)
 box("nwell", -1.3, 9.45, 25.3, 53.36)
 box("hvi", -1.6, 9.15, 25.6, 53.66)
 box("nwell", -1.2, 55.41, 24.1, 63.11)
@@ -228,11 +141,36 @@ box("met3", DX + 0.4, DY + 0.8, DX + 1.65, DY + 3.2)
 cuts("via3", DX + 0.5, DY + 1.0, DX + 1.55, DY + 3.0)
 box("met4", DX + 0.4, DY + 0.8, -5.0, DY + 3.2)
 
+# INPUT FILTER
+# The resistor stands right of the driver ring with its filter capacitor to the left. high_in runs under
+# the ring to the gate bar in met1, then up to the resistor in met2.
+box("met1", DX + 0.25, DY + 4.22, -67.55, DY + 4.53)
+cuts("via1", -67.875, DY + 4.3, -67.725, DY + 4.45)
+box("met2", -68.05, DY + 4.17, -67.55, 36.6)
+resistor(-67.8, 35.3, 0.69, 2.07)
+cuts("via1", -68.0, 33.4, -67.6, 35.0)
+
+CIN = (-73.0, 33.5, -70.0, 36.5)
+box("capm", *CIN)
+box("met3", CIN[0] - 0.14, CIN[1] - 1.14, CIN[2] + 0.14, CIN[3] + 0.14)
+cuts("via3", CIN[0] + 0.3, CIN[1] + 0.3, CIN[2] - 0.3, CIN[3] - 0.3)
+box("met4", CIN[0] + 0.2, CIN[1] + 0.2, CIN[2] - 0.2, CIN[3] - 0.2)
+box("met4", CIN[2] - 0.2, 35.6, -67.45, 36.4)
+box("met3", -68.25, 35.6, -67.35, 36.4)
+cuts("via3", -67.9, 35.9, -67.7, 36.1)
+cuts("via2", -67.9, 35.9, -67.7, 36.1)
+
+# bottom plate to the outer ring on the left
+cuts("via2", CIN[0] + 0.1, CIN[1] - 0.95, CIN[2] - 0.1, CIN[1] - 0.65)
+box("met2", -73.95, CIN[1] - 1.14, CIN[2] + 0.14, CIN[1] - 0.45)
+box("met1", -73.94, CIN[1] - 1.14, -73.35, CIN[1] - 0.45)
+cuts("via1", -73.85, CIN[1] - 1.0, -73.45, CIN[1] - 0.6)
+
 # OUTER GUARD RING
 ring(-74.0, -3.2, 31.0, 63.9)
 
 # PORTS
-label("met1", "high_on", DX + 0.65, DY + 5.1)
+label("met1", "high_on", -67.8, 38.4)
 label("met1", "charge_high_n", 11.2, -1.1)
 label("met2", "clamp_high", 29.5, 2.35)
 label("met1", "gate_high", 29.5, 31.4)
@@ -241,4 +179,4 @@ label("met2", "vhigh", -2.1, 30.0)
 label("met1", "vdd", DX + 1.0, DY + 10.705)
 label("met1", "vss", 0.0, -3.0)
 
-layout.write(sys.argv[1])
+drawing.write(sys.argv[1])

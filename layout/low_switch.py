@@ -1,51 +1,9 @@
 import sys
 
-import klayout.db as db
+from drawing import Drawing, SD, TAP
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
-SD = 0.29      # source/drain width between gates: licon and 0.06 to each gate
-TAP = 0.41     # tap strip width: licon and 0.12 each side
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("low_switch")
-merged = {name: db.Region() for name in ("nwell", "hvi", "hvntm", "nsdm", "psdm", "npc", "tap", "li", "poly")}
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def box(layer, x1, y1, x2, y2):
-    shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    if layer in merged:
-        merged[layer].insert(shape)
-    else:
-        top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-
-
-def cuts(layer, x1, y1, x2, y2):
-    """As many cuts as fit in the box at minimum spacing, centred on it."""
-    size, space = CUTS[layer]
-    starts = []
-    for low, high in ((x1, x2), (y1, y2)):
-        count = max(1, int((high - low - size) / (size + space) + 1e-6) + 1)
-        first = nm((low + high) / 2 - ((count - 1) * (size + space) + size) / 2)
-        starts.append([first + i * nm(size + space) for i in range(count)])
-    for x in starts[0]:
-        for y in starts[1]:
-            top.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x, y, x + nm(size), y + nm(size)))
-
-
-def label(layer, name, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(name, nm(x), nm(y)))
+drawing = Drawing("low_switch")
+box, cuts, label = drawing.box, drawing.cuts, drawing.label
 
 
 def via1(x, y1, y2):
@@ -137,6 +95,21 @@ def tap_ring(x1, y1, x2, y2, kind, mcon=None):
     tap_strip(x2 - TAP, y1 + TAP, x2, y2 - TAP, kind, mcon.get("right", ()), TAP / 2)
 
 
+def resistor(x, y0, width, length):
+    """Vertical res_xhigh_po bar centred on x, body from y0; each head is a 2 um licon slot under li and met1."""
+    bottom, top = y0 - 2.08, y0 + length + 2.08
+    box("poly", x - width / 2, bottom, x + width / 2, top)
+    box("polyres", x - width / 2, y0, x + width / 2, y0 + length)
+    box("urpm", x - max(width / 2 + 0.2, 0.635), bottom - 0.2, x + max(width / 2 + 0.2, 0.635), top + 0.2)
+    box("npc", x - width / 2 - 0.095, bottom - 0.095, x + width / 2 + 0.095, top + 0.095)
+    box("psdm", x - width / 2 - 0.11, bottom - 0.11, x + width / 2 + 0.11, top + 0.11)
+    for low, high in ((bottom, y0 + 0.08), (y0 + length - 0.08, top)):
+        box("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
+        box("li", x - width / 2, low, x + width / 2, high)
+        cuts("mcon", x - width / 2, low + 0.06, x + width / 2, high - 0.06)
+        box("met1", x - width / 2, low, x + width / 2, high)
+
+
 # SWITCH ARRAY
 # Cascode rows inside, input rows outside, mirrored about the out bus at y = 0, so that each drain
 # bus runs between an input row and a cascode row.
@@ -166,8 +139,14 @@ for side, fingers in ((1, 14), (-1, 13)):
     via1(XD, middle - 0.3, middle + 0.3)
 XB = cascode_rows[0].x1     # right edge of the cascode diffusion
 
+# The out bus carries the whole switch current (53 mA peak, 9 mA RMS within a burst), so met2 and an 8 um
+# met3 strip run over its met1 and the pin is on the met3.
 box("met1", XA - 0.2, -OUT_BUS, XB + 2.4, OUT_BUS)
-label("met1", "out", XB + 2.2, 0)
+box("met2", XA - 0.2, -0.9, XB + 1.3, 0.9)
+cuts("via1", XA - 0.115, -OUT_BUS + 0.085, XB + 1.215, OUT_BUS - 0.085)
+box("met3", XA - 0.2, -4.0, XB + 3.6, 4.0)
+cuts("via2", XA - 0.115, -0.815, XB + 1.215, 0.815)
+label("met3", "out", XB + 3.2, 0)
 
 # cascode straps joined right of the array
 for cascode in cascode_rows:
@@ -194,7 +173,20 @@ box("met2", XD - 0.2, -12.9, XD + 0.2, 12.9)
 for side in (1, -1):
     tap_strip(0.88, min(20.45 * side, 20.86 * side), XB + 0.91, max(20.45 * side, 20.86 * side), "p", [(0.95, XB + 0.85)])
     box("met1", 0.88, VSS_BUS[0] * side, XB + 0.91, VSS_BUS[1] * side)
-label("met1", "vss", XB, sum(VSS_BUS) / 2)
+    label("met1", "vss", XB, sum(VSS_BUS) / 2 * side)
+
+# VSS PLANE
+# Both buses rise through met2 and met3 into one met4 plane over the array, so the top and bottom
+# input rows see the same return whichever bus the level above feeds.
+PLANE = (XA - 0.91, XB + 0.91)
+for side in (1, -1):
+    low, high = sorted((VSS_BUS[0] * side, VSS_BUS[1] * side))
+    box("met2", PLANE[0], low, PLANE[1], high)
+    box("met3", PLANE[0], low, PLANE[1], high)
+    cuts("via1", PLANE[0] + 0.085, low + 0.085, PLANE[1] - 0.085, high - 0.085)
+    cuts("via2", PLANE[0] + 0.085, low + 0.085, PLANE[1] - 0.085, high - 0.085)
+    cuts("via3", PLANE[0] + 0.09, low + 0.09, PLANE[1] - 0.09, high - 0.09)
+box("met4", PLANE[0], -VSS_BUS[1], PLANE[1], VSS_BUS[1])
 
 # DRIVER
 # Inverter 1 (MDN1, MDP1) and inverter 2 (MDN2, MDP2) side by side, nfets under the vss bus and
@@ -219,7 +211,6 @@ box("met1", mdn2.columns[1] - 0.115, OUTPUT[0], XG, OUTPUT[1])                  
 via1(XG, OUTPUT[0], OUTPUT[1])
 
 box("met2", 0.0, 13.3, mdn1.columns[0], 13.7)
-label("met2", "low_on", 0.3, 13.5)
 
 # vdd well with its n ring, inside a vss p ring
 box("nwell", 1.69, 7.08, 8.29, 14.0)
@@ -272,8 +263,26 @@ cuts("via3", x - 0.1, CAP[3] + 2.1, x + 0.1, CAP[3] + 2.3)
 cuts("via2", x - 0.1, CAP[3] + 1.7, x + 0.1, CAP[3] + 1.9)
 box("met2", x - 0.2, CAP[3] + 1.6, x + 0.2, mdp2.strap[0])
 
-# MERGED LAYERS
-for name, region in merged.items():
-    top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+# INPUT FILTER
+# Resistor and capacitor left of the driver; low_in reaches inverter 1's gate on the met2 input strap.
+resistor(-0.6, 13.7, 0.69, 2.07)
+box("met2", -1.1, 12.1, 0.2, 13.7)
+cuts("via1", -0.9, 12.9, -0.3, 13.6)
+label("met1", "low_on", -0.6, 16.8)
 
-layout.write(sys.argv[1])
+CIN = (-7.5, 11.0, -2.5, 16.0)
+box("capm", *CIN)
+box("met3", CIN[0] - 0.14, CIN[1] - 1.14, CIN[2] + 0.14, CIN[3] + 0.14)
+cuts("via3", CIN[0] + 0.3, CIN[1] + 0.3, CIN[2] - 0.3, CIN[3] - 0.3)
+box("met4", CIN[0] + 0.2, CIN[1] + 0.2, CIN[2] - 0.2, CIN[3] - 0.2)
+box("met4", CIN[2] - 0.2, 12.1, -0.3, 12.8)
+box("met3", -1.1, 12.1, -0.3, 12.8)
+cuts("via3", -0.8, 12.35, -0.6, 12.55)
+cuts("via2", -0.8, 12.35, -0.6, 12.55)
+
+# bottom plate to the left vss strap
+cuts("via2", CIN[0] + 0.1, CIN[1] - 0.95, CIN[2] - 0.1, CIN[1] - 0.65)
+box("met2", CIN[0] - 0.14, CIN[1] - 1.14, 1.29, CIN[1] - 0.45)
+cuts("via1", 0.93, CIN[1] - 1.0, 1.24, CIN[1] - 0.6)
+
+drawing.write(sys.argv[1])

@@ -172,7 +172,7 @@ def test_deck_inlines_includes_after_header(tmp_path):
     lines = text.splitlines()
     assert lines[0].startswith("* Zanthra")
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
-    assert ".subckt pulser" in text and ".subckt sequencer_buffer" in text
+    assert ".subckt pulser" in text and ".subckt sequencer_output" in text
     assert "$ROOT" not in text
     assert not any(line.startswith(".include circuits") for line in lines)
 
