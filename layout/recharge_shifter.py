@@ -20,15 +20,16 @@ PORTS = ["recharge", "charge_high_n", "charge_sink", "charge_source_n", "vhigh",
 
 # RESISTOR BANK
 # Every resistor is an even number of equal straight bars joined in met1, so both ends are at the top.
+# Bars run up to 120 um, since each bar is one more behavioural resistor in every pulser simulation.
 # The bars multiply back to the schematic's lengths within 0.01%, since LVS merges them in series.
 RESISTORS = [
-    ("high_on", "charge_high_n", 2, 43.5), ("charge_high_n", "tap_half", 16, 44.875),
-    ("tap_half", "tap_high", 16, 44.94), ("tap_high", "vss", 6, 35.5),
-    ("source_on", "charge_source_n", 2, 43.5), ("charge_source_n", "tap_mid", 12, 38.75),
-    ("tap_mid", "vss", 6, 35.5), ("on_ref", "vss", 40, 43.075), ("vdd", "sense", 16, 42.375),
-    ("sense", "sense_delayed", 32, 42.47), ("high_degen", "vss", 2, 20.5), ("high_ref", "vhigh", 8, 34.0),
-    ("sink_feed", "vmid", 32, 42.47), ("sink_ref", "vmid", 8, 34.0), ("source_degen", "vss", 2, 20.5),
-    ("source_ref", "vmid", 8, 34.0),
+    ("high_on", "charge_high_n", 2, 43.5), ("charge_high_n", "tap_half", 6, 119.667),
+    ("tap_half", "tap_high", 6, 119.84), ("tap_high", "vss", 2, 106.5),
+    ("source_on", "charge_source_n", 2, 43.5), ("charge_source_n", "tap_mid", 4, 116.25),
+    ("tap_mid", "vss", 2, 106.5), ("on_ref", "vss", 16, 107.688), ("vdd", "sense", 6, 113),
+    ("sense", "sense_delayed", 12, 113.253), ("high_degen", "vss", 2, 20.5), ("high_ref", "vhigh", 4, 68),
+    ("sink_feed", "vmid", 12, 113.253), ("sink_ref", "vmid", 4, 68), ("source_degen", "vss", 2, 20.5),
+    ("source_ref", "vmid", 4, 68),
 ]
 BODY = 3.0      # bottom of every bar body
 HEAD = 2.08     # poly past the body at each end, for the 2 um licon slot
@@ -183,7 +184,7 @@ def clear(x, net, y):
     """True if a riser at x from y to the net's track keeps clear of every riser drawn so far."""
     low_a, high_a = sorted((y, track[net]))
     for other_x, other_net, other_y in risers:
-        if other_net != net and abs(other_x - x) < STUB + 0.24:
+        if abs(other_x - x) < STUB + 0.24 and (other_net != net or abs(other_x - x) > 1e-6):
             low_b, high_b = sorted((other_y, track[other_net]))
             if low_a < high_b + 0.5 and low_b < high_a + 0.5:
                 return False
