@@ -46,87 +46,131 @@ XMQS vdd kq nbq vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 as=0.29 ad=0.29 ps=2.58
 * ionisation in g5v0d10v5 and an uncascoded sink ran 80% high at 7 V. Sink-domain current comes from vhs and
 * high-domain dumps go to vmd, each through a blocking diode, so no junction joins vmid and vhigh when either is absent.
 * NMOS with their p-well off vss sit in deep n-wells, whose parasitics are not modelled here.
+* Each helper loop has a series resistor and MIM from its master's drain to the master's rail. Without them the
+* loops peaked by over 30 dB near 200 kHz with about 10 degrees of phase margin.
 XMNH kh nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; into the vhigh master
 XMKH pbhd vdd kh kh sky130_fd_pr__nfet_g5v0d10v5 W=120 L=1 nf=6 as=60 ad=60 ps=246 pd=246 ; cascode on vdd, p-well on its source
+XMJH vdd kh kh kh sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds kh within a junction of vdd while vdd is absent
 XMPH pbhd pbh vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; vhigh master, follower bias only
 XMHPH vmd pbhd pbh pbh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; beta helper for the pbh bus
+XMLH1 lh1 lh1 pbh pbh sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 as=2 ad=2 ps=9 pd=9 ; three diodes bound the helper's gate-source to about 4.4 V when vhigh is too low to run the master
+XMLH2 lh2 lh2 lh1 pbh sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 as=2 ad=2 ps=9 pd=9 ; as XMLH1, one n-well on pbh
+XMLH3 pbhd pbhd lh2 pbh sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 as=2 ad=2 ps=9 pd=9 ; as XMLH1
+XRKH pbhd zh vss sky130_fd_pr__res_xhigh_po W=0.35 L=360 ; lead network on the helper's gate, about 45 degrees more margin
+XCKHa zh vhigh sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28 ; 3.2 pF in all, stacked
+XCKHb vhigh zh sky130_fd_pr__cap_mim_m3_2 W=28.28 L=28.28
 XMUPH pbh pbh vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 nf=1 as=10 ad=10 ps=41 pd=41 ; one finger biases the helper
 XMDHS vhs vhigh vhigh vhigh sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 as=10 ad=10 ps=41 pd=41 ; blocking diode vhigh -> vhs, p-well and deep n-well on vhigh
 XMNS ks nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; into the vhs master
 XMKS pbsc vdd ks ks sky130_fd_pr__nfet_g5v0d10v5 W=120 L=1 nf=6 as=60 ad=60 ps=246 pd=246 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJS vdd ks ks ks sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds ks within a junction of vdd while vdd is absent
 XMPS pbs pbs vhs vhs sky130_fd_pr__pfet_g5v0d10v5 W=60 L=4 nf=6 as=30 ad=30 ps=126 pd=126 ; vhs master, 10 um fingers at L=4 to keep the bus light
 XMPSC pbsc pbsc pbs pbs sky130_fd_pr__pfet_g5v0d10v5 W=60 L=4 nf=6 as=30 ad=30 ps=126 pd=126 ; cascode diode, so cascoded copies sit at the master's drain voltage
 XMPM2 nbmd pbs vhs vhs sky130_fd_pr__pfet_g5v0d10v5 W=60 L=4 nf=6 as=30 ad=30 ps=126 pd=126 ; into the vmid sink master
 XMNM nbmd nbm vmid vmid sky130_fd_pr__nfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; vmid sink master, p-well on vmid
 XMHNM vhs nbmd nbm nbm sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; beta helper for the nbm bus
+XRKM nbmd zm vss sky130_fd_pr__res_xhigh_po W=0.35 L=540 ; lead network, 1.5 times the resistance, as this loop had the least margin
+XCKMa zm vmid sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28
+XCKMb vmid zm sky130_fd_pr__cap_mim_m3_2 W=28.28 L=28.28
 XMUNM nbm nbm vmid vmid sky130_fd_pr__nfet_g5v0d10v5 W=20 L=8 nf=1 as=10 ad=10 ps=41 pd=41 ; one finger biases the helper
 XMNM2 km2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; into the vmid source master
 XMKM2 pbmc vdd km2 km2 sky130_fd_pr__nfet_g5v0d10v5 W=120 L=1 nf=6 as=60 ad=60 ps=246 pd=246 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJM2 vdd km2 km2 km2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds km2 within a junction of vdd while vdd is absent
 XMPM pbm pbm vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=60 L=4 nf=6 as=30 ad=30 ps=126 pd=126 ; vmid source master, 10 um fingers at L=4
 XMPMC pbmc pbmc pbm pbm sky130_fd_pr__pfet_g5v0d10v5 W=60 L=4 nf=6 as=30 ad=30 ps=126 pd=126 ; cascode diode
 XMNMQ kmq nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; into the vmid follower bias master
 XMKMQ pbqd vdd kmq kmq sky130_fd_pr__nfet_g5v0d10v5 W=120 L=1 nf=6 as=60 ad=60 ps=246 pd=246 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJMQ vdd kmq kmq kmq sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds kmq within a junction of vdd while vdd is absent
 XMPMQ pbqd pbq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=120 L=8 nf=6 as=60 ad=60 ps=246 pd=246 ; follower bias only, so pbm stays light
 XMHPQ vss pbqd pbq pbq sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; beta helper for the pbq bus
+XRKQ pbqd zq vss sky130_fd_pr__res_xhigh_po W=0.35 L=360 ; lead network, as on pbhd
+XCKQa zq vmid sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28
+XCKQb vmid zq sky130_fd_pr__cap_mim_m3_2 W=28.28 L=28.28
 XMUPQ pbq pbq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 nf=1 as=10 ad=10 ps=41 pd=41 ; one finger biases the helper
 XMDMD vmid vmd vmd vmd sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 as=10 ad=10 ps=41 pd=41 ; blocking diode vmd -> vmid, p-well and deep n-well on vmd
+
+* Every MIM of the block is a cap_mim_m3_1 under a cap_mim_m3_2 of the same size, in parallel, with met3 and met5 on one
+* node, so each capacitance takes half the footprint of a single layer.
 
 * HIGH
 * clamp_high = vhigh - Vc, gate_high = clamp_high - Vsg of the replica. Every rail and resistor node here and below is
 * decoupled to its own reference rail, so it follows that rail during a ramp. This is the power-up clamp.
 XRH vhigh ah vss sky130_fd_pr__res_xhigh_po W=0.35 L=325.2 ; Vc at 0.6 uA
-XCAH0 ah vhigh sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF across the resistor
+XCAH0a ah vhigh sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
+XCAH0b vhigh ah sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
 XMRH ch ch ah vhigh sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 nf=5 as=50 ad=50 ps=205 pd=205 ; cascode replica, 0.1 uA at 1 nA/um, n-well on vhigh
 XMDH dh dh ch ch sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; gate level shift, 0.1 uA
 XMNH1 kh1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA through the replica
 XMKH1 dh vdd kh1 kh1 sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=2 as=20 ad=20 ps=82 pd=82 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJH1 vdd kh1 kh1 kh1 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds kh1 within a junction of vdd while vdd is absent
 XMNH2 kh2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=160 L=8 nf=8 as=80 ad=80 ps=328 pd=328 ; 0.4 uA
 XMKH2 ah vdd kh2 kh2 sky130_fd_pr__nfet_g5v0d10v5 W=160 L=1 nf=8 as=80 ad=80 ps=328 pd=328 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJH2 vdd kh2 kh2 kh2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds kh2 within a junction of vdd while vdd is absent
 XMXH bh bh ah ah sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; clamp level shift, 0.1 uA
 XMNH3 kh3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA
 XMKH3 bh vdd kh3 kh3 sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=2 as=20 ad=20 ps=82 pd=82 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
-XCBH0 bh vhigh sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; holds the follower gate against rail kicks
+XMJH3 vdd kh3 kh3 kh3 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds kh3 within a junction of vdd while vdd is absent
+XCBH0a bh vhigh sky130_fd_pr__cap_mim_m3_1 W=11.31 L=11.31 ; holds the follower gate against rail kicks
+XCBH0b vhigh bh sky130_fd_pr__cap_mim_m3_2 W=11.31 L=11.31
 XMFH vmd bh clamp_high clamp_high sky130_fd_pr__pfet_g5v0d10v5 W=400 L=1 nf=20 as=200 ad=200 ps=820 pd=820 ; twenty copies of MXH at 2 uA, sinks into vmd
 XMPH1a clamp_high pbh vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; 2 uA
 XMGH vmd dh gate_high gate_high sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=10 as=100 ad=100 ps=410 pd=410 ; ten copies of MDH at 1 uA
 XMPH2 gate_high pbh vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=400 L=8 nf=20 as=200 ad=200 ps=820 pd=820 ; 1 uA
-XCCH0 clamp_high vhigh sky130_fd_pr__cap_mim_m3_1 W=100 L=100 ; 40 pF
-XCCH1 clamp_high vhigh sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCGH0 gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=65 L=65 ; over 25 pF at the low cap corner
-XCGH1 gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGH2 gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGH3 gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=65 L=65
+XCCH0a clamp_high vhigh sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71 ; 40 pF
+XCCH0b vhigh clamp_high sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCCH1a clamp_high vhigh sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71
+XCCH1b vhigh clamp_high sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCGH0a gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96 ; over 25 pF at the low cap corner
+XCGH0b vhigh gate_high sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGH1a gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGH1b vhigh gate_high sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGH2a gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGH2b vhigh gate_high sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGH3a gate_high vhigh sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGH3b vhigh gate_high sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
 
 * SOURCE
 * clamp_source = vmid - Vc, gate_source = clamp_source - Vsg of the replica
 XRO vmid ao vss sky130_fd_pr__res_xhigh_po W=0.35 L=324 ; Vc at 0.6 uA
-XCAO0 ao vmid sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF across the resistor
+XCAO0a ao vmid sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
+XCAO0b vmid ao sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
 XMRO co co ao vmid sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 nf=5 as=50 ad=50 ps=205 pd=205 ; cascode replica, 0.1 uA at 1 nA/um, n-well on vmid
 XMDO do do co co sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; gate level shift, 0.1 uA
 XMNO1 ko1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA through the replica
 XMKO1 do vdd ko1 ko1 sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=2 as=20 ad=20 ps=82 pd=82 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJO1 vdd ko1 ko1 ko1 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds ko1 within a junction of vdd while vdd is absent
 XMNO2 ko2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=160 L=8 nf=8 as=80 ad=80 ps=328 pd=328 ; 0.4 uA
 XMKO2 ao vdd ko2 ko2 sky130_fd_pr__nfet_g5v0d10v5 W=160 L=1 nf=8 as=80 ad=80 ps=328 pd=328 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
+XMJO2 vdd ko2 ko2 ko2 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds ko2 within a junction of vdd while vdd is absent
 XMXO bo bo ao ao sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; clamp level shift, 0.1 uA
 XMNO3 ko3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA
 XMKO3 bo vdd ko3 ko3 sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=2 as=20 ad=20 ps=82 pd=82 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
-XCBO0 bo vmid sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; holds the follower gate against rail kicks
+XMJO3 vdd ko3 ko3 ko3 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds ko3 within a junction of vdd while vdd is absent
+XCBO0a bo vmid sky130_fd_pr__cap_mim_m3_1 W=11.31 L=11.31 ; holds the follower gate against rail kicks
+XCBO0b vmid bo sky130_fd_pr__cap_mim_m3_2 W=11.31 L=11.31
 XMFO vss bo clamp_source clamp_source sky130_fd_pr__pfet_g5v0d10v5 W=400 L=1 nf=20 as=200 ad=200 ps=820 pd=820 ; twenty copies of MXO at 2 uA, sinks into vss
 XMPO1a clamp_source pbq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; 2 uA from vmid
 XMGO vss do gate_source gate_source sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=10 as=100 ad=100 ps=410 pd=410 ; ten copies of MDO at 1 uA
 XMPO2 gate_source pbq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=400 L=8 nf=20 as=200 ad=200 ps=820 pd=820 ; 1 uA from vmid
-XCCO0 clamp_source vmid sky130_fd_pr__cap_mim_m3_1 W=100 L=100 ; 40 pF
-XCCO1 clamp_source vmid sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCGO0 gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65 ; over 25 pF at the low cap corner
-XCGO1 gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGO2 gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGO3 gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65
+XCCO0a clamp_source vmid sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71 ; 40 pF
+XCCO0b vmid clamp_source sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCCO1a clamp_source vmid sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71
+XCCO1b vmid clamp_source sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCGO0a gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96 ; over 25 pF at the low cap corner
+XCGO0b vmid gate_source sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGO1a gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGO1b vmid gate_source sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGO2a gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGO2b vmid gate_source sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGO3a gate_source vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGO3b vmid gate_source sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
 
 * SINK
 * clamp_sink = vmid + Vc, gate_sink = clamp_sink + Vgs of the replica. The follower gates here and in LOW take 0.2 and
 * 0.4 uA so they charge in a few microseconds at power-up, and every branch into the resistor is cascoded.
 XRS as vmid vss sky130_fd_pr__res_xhigh_po W=0.35 L=327.7 ; Vc at 0.6 uA
-XCAS0 as vmid sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF across the resistor
+XCAS0a as vmid sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
+XCAS0b vmid as sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
 XMRSa cs cs as vmid sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; cascode replica, four 10 um fingers as the cascode's at 5 nA/um, p-well on vmid
 XMRSb cs cs as vmid sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; as XMRSa
 XMRSc cs cs as vmid sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; as XMRSa
@@ -137,23 +181,31 @@ XMQS1 ds pbsc ks1 ks1 sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=4 as=20 ad=20 ps=
 XMXS bs bs as as sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=4 as=40 ad=40 ps=164 pd=164 ; clamp level shift, 0.4 uA, p-well on its source
 XMPS3 ks3 pbs vhs vhs sky130_fd_pr__pfet_g5v0d10v5 W=80 L=4 nf=8 as=40 ad=40 ps=168 pd=168 ; 0.4 uA
 XMQS3 bs pbsc ks3 ks3 sky130_fd_pr__pfet_g5v0d10v5 W=80 L=4 nf=8 as=40 ad=40 ps=168 pd=168 ; cascode at the master's drain voltage
-XCBS0 bs vmid sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; holds the follower gate against rail kicks
+XCBS0a bs vmid sky130_fd_pr__cap_mim_m3_1 W=11.31 L=11.31 ; holds the follower gate against rail kicks
+XCBS0b vmid bs sky130_fd_pr__cap_mim_m3_2 W=11.31 L=11.31
 XMFS vhs bs clamp_sink clamp_sink sky130_fd_pr__nfet_g5v0d10v5 W=800 L=1 nf=40 as=400 ad=400 ps=1640 pd=1640 ; ten copies of MXS at 4 uA, sources from vhs
 XMNS1a clamp_sink nbm vmid vmid sky130_fd_pr__nfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; 4 uA into vmid in two halves
 XMNS1b clamp_sink nbm vmid vmid sky130_fd_pr__nfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; second half, as XMNS1a
 XMGS vhs ds gate_sink gate_sink sky130_fd_pr__nfet_g5v0d10v5 W=400 L=1 nf=20 as=200 ad=200 ps=820 pd=820 ; five copies of MDS at 1 uA
 XMNS2 gate_sink nbm vmid vmid sky130_fd_pr__nfet_g5v0d10v5 W=400 L=8 nf=20 as=200 ad=200 ps=820 pd=820 ; 1 uA into vmid
-XCCS0 clamp_sink vmid sky130_fd_pr__cap_mim_m3_1 W=100 L=100 ; 40 pF
-XCCS1 clamp_sink vmid sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCGS0 gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65 ; over 25 pF at the low cap corner
-XCGS1 gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGS2 gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGS3 gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=65 L=65
+XCCS0a clamp_sink vmid sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71 ; 40 pF
+XCCS0b vmid clamp_sink sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCCS1a clamp_sink vmid sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71
+XCCS1b vmid clamp_sink sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCGS0a gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96 ; over 25 pF at the low cap corner
+XCGS0b vmid gate_sink sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGS1a gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGS1b vmid gate_sink sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGS2a gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGS2b vmid gate_sink sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGS3a gate_sink vmid sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGS3b vmid gate_sink sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
 
 * LOW
 * clamp_low = Vc, gate_low = clamp_low + Vgs of the replica
 XRL al vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=327 ; Vc at 0.6 uA
-XCAL0 al vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; 2 pF across the resistor
+XCAL0a al vss sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
+XCAL0b vss al sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
 XMRLa cl cl al vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; cascode replica, four 10 um fingers as the cascode's at 5 nA/um, p-well on vss
 XMRLb cl cl al vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; as XMRLa
 XMRLc cl cl al vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; as XMRLa
@@ -164,17 +216,24 @@ XMQL1 dl pbmc kl1 kl1 sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=4 as=20 ad=20 ps=
 XMXL bl bl al al sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=4 as=40 ad=40 ps=164 pd=164 ; clamp level shift, 0.4 uA, p-well on its source
 XMPL3 kl4 pbm vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=80 L=4 nf=8 as=40 ad=40 ps=168 pd=168 ; 0.4 uA
 XMQL3 bl pbmc kl4 kl4 sky130_fd_pr__pfet_g5v0d10v5 W=80 L=4 nf=8 as=40 ad=40 ps=168 pd=168 ; cascode at the master's drain voltage
-XCBL0 bl vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; holds the follower gate against rail kicks
+XCBL0a bl vss sky130_fd_pr__cap_mim_m3_1 W=11.31 L=11.31 ; holds the follower gate against rail kicks
+XCBL0b vss bl sky130_fd_pr__cap_mim_m3_2 W=11.31 L=11.31
 XMFL vdd bl clamp_low clamp_low sky130_fd_pr__nfet_g5v0d10v5 W=800 L=1 nf=40 as=400 ad=400 ps=1640 pd=1640 ; ten copies of MXL at 4 uA, sources from vdd
 XMNL1a clamp_low nbq vss vss sky130_fd_pr__nfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; 4 uA in two halves
 XMNL1b clamp_low nbq vss vss sky130_fd_pr__nfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; second half, as XMNL1a
 XMGL vmid dl gate_low gate_low sky130_fd_pr__nfet_g5v0d10v5 W=400 L=1 nf=20 as=200 ad=200 ps=820 pd=820 ; five copies of MDL at 1 uA
 XMNL2 gate_low nbq vss vss sky130_fd_pr__nfet_g5v0d10v5 W=400 L=8 nf=20 as=200 ad=200 ps=820 pd=820 ; 1 uA
-XCCL0 clamp_low vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 ; 40 pF
-XCCL1 clamp_low vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCGL0 gate_low vss sky130_fd_pr__cap_mim_m3_1 W=65 L=65 ; over 25 pF at the low cap corner
-XCGL1 gate_low vss sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGL2 gate_low vss sky130_fd_pr__cap_mim_m3_1 W=65 L=65
-XCGL3 gate_low vss sky130_fd_pr__cap_mim_m3_1 W=65 L=65
+XCCL0a clamp_low vss sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71 ; 40 pF
+XCCL0b vss clamp_low sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCCL1a clamp_low vss sky130_fd_pr__cap_mim_m3_1 W=70.71 L=70.71
+XCCL1b vss clamp_low sky130_fd_pr__cap_mim_m3_2 W=70.71 L=70.71
+XCGL0a gate_low vss sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96 ; over 25 pF at the low cap corner
+XCGL0b vss gate_low sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGL1a gate_low vss sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGL1b vss gate_low sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGL2a gate_low vss sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGL2b vss gate_low sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
+XCGL3a gate_low vss sky130_fd_pr__cap_mim_m3_1 W=45.96 L=45.96
+XCGL3b vss gate_low sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
 
 .ends cascode_bias
