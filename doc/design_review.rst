@@ -112,3 +112,63 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - Margins
      - A DC path for every node, a second cascode on a tap near vhigh / 2.
      - ``startup`` stress figures.
+
+Review of the landed design
+---------------------------
+
+The landed design, with the high and low switches drawn, was reviewed again by reading its netlists, layouts, benches and measurement code and by simulating it. The findings V1 to V9 and the runs that now cover them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With vdd and vmid up and vhigh ramping last, the pbh helper XMHPH saw 5.69 V source-gate at fast, and 5.64 V in a DC sweep at vhigh = 6.4 V.
+     - Start-up thick-oxide row at a legal order
+     - Three diode-connected pfet_g5v0d10v5 from pbh to its master's drain bound the helper's gate-source. A gate-shorted nfet_g5v0d10v5 on vdd holds each vdd-gated cascode's middle node when vdd is absent, a second fault the sweeps showed (7.24 V at fast).
+     - ``startup`` runs each rail first and each rail last, with ``recharge`` low and high (startup rows). The DC sweeps of each rail at slow and fast are recorded in doc/crossings.md (``bias_sweep``, outside CI).
+   * - V2
+     - The thin-oxide figure at fast was the bench's own buffer kicking the ``recharge`` pin 59 mV over vdd; at ff and -20 C the burst gave 1.961 V.
+     - Thin-oxide row
+     - Every bench drives the pins through the sequencer's own output cell (sky130_fd_sc_hd__clkdlybuf4s15_1, kit netlist) and its routed port wire, with 10 fF of estimated wiring between the blocks. Each logic input has an RC ahead of its first stage.
+     - The ``thin_oxide_stress_fast_cold`` row (burst at ff, -20 C, 1.89 V, 10.5 V and 5.25 V) and the thin-oxide rows, with the drawn blocks extracted.
+   * - V3
+     - The idle output rested at 5.72 V against vmid 5.25 V at fast and took about 35 us to settle after a burst.
+     - Bleeder statement of the specification
+     - The bleeder is about 5 kohm.
+     - The ``idle_level``, ``idle_level_mismatch`` and ``release_settle`` rows of the burst.
+   * - V4
+     - The pbh, pbq and nbm helper loops peaked by 33 to 37 dB and rang with about 8 degrees of phase margin.
+     - Loop stability
+     - A series res_xhigh_po and stacked MIM from each master's drain to its rail.
+     - ``bias_stability`` (the ``helper_phase_margin`` row of signoff/cascode_bias.toml) at tt, slow and fast. The block is not drawn yet, so the row holds its schematic and is listed in signoff/pending.
+   * - V5
+     - The settling figure passed a reference that never starts.
+     - Start-up proof
+     - ``startup`` reads every rail at the end of each order against the designed operating point, and prints the reference voltage across R0 (I1 times R0) and the four clamp offsets.
+     - The ``startup_rail_offset`` and ``startup_reference`` rows. The same reading found the shifter arming too early when vdd comes last with ``recharge`` low, now mended (doc/design_notes.md).
+   * - V6
+     - The low switch's two vss buses joined through one narrow met1 strap, and its output was 1.5 um of met1.
+     - Electromigration, edge with wire resistance
+     - Both vss buses rise into one met4 plane, and out gains met2 and an 8 um met3 strip. Metal carrying switch current is sized for 53 mA peak and 9 mA in-burst RMS.
+     - The layout scripts, and each drawn step bench run once with wire resistance outside CI (doc/layout_notes.md).
+   * - V7
+     - The high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V.
+     - Reliability outside the documented range
+     - None in the circuit, since the technique of the specification needs it.
+     - The burst prints the largest voltage across the MIMs of each block (``mim_*_v``). The datasheet states it beside the kit's range, and signoff/pending lists it.
+   * - V8
+     - The note on the 1.48 pC blamed MIM fringe; the bias-rail excursion stopped at the end of the burst; the HD2 window was not stated.
+     - Documentation and windows
+     - The note names the gate-side parasitics; the excursion is read to the end of the closing hold; the datasheet states the HD2 window.
+     - ``burst`` (``*_excursion_v``) and the datasheet.
+   * - V9
+     - Inside the mid switch's dead band the element rings for about 1.5 us of the closing hold.
+     - Receive timing
+     - None in the mid switch.
+     - The burst prints the time from the last edge until out stays within 10 mV of its rest (``quiet_after_edge_us``).

@@ -188,3 +188,17 @@ Corner fast.
 | Source input device (V) | 1.702 | at most 1.95 | pass |
 | Source charge device (V) | 1.701 | at most 1.95 | pass |
 | Source clamp device (V) | 1.702 | at most 1.95 | pass |
+
+## Rail sweeps of the bias generator
+
+Each rail of the bias generator was swept in DC from 0 to its maximum (vhigh to 10.5 V, vmid to 5.25 V, vdd to 1.89 V) with the other two at the corner's values, by `benches/bias_sweep.sp` through a copy of signoff/cascode_bias.toml (`signoff sim ... bias_sweep --corner slow,fast --schematic`), on the schematic of the repaired block. This run is outside CI. The figure is the largest gate-source voltage of any g5v0d10v5 device in the block (rating 5.5 V), and the largest voltage between two terminals of a 1.8 V device was 1.89 V in every sweep. The "before" column is the block as it was before the repairs, run in plain ngspice with the same deck and the kit's corner files.
+
+| rail swept | slow, before | slow, after | fast, before | fast, after |
+|---|---|---|---|---|
+| vhigh | 5.285 V (XMHPH) | 4.348 V | 5.605 V (XMHPH) | 3.477 V |
+| vmid | 2.151 V | 2.151 V | 1.890 V | 1.890 V |
+| vdd | 6.635 V (XMKH2) | 2.115 V | 7.239 V (XMKH2) | 1.923 V |
+
+## Since these tables were made
+
+The burst at fast_cold_high missed the thin-oxide row (1.961 V) in the tables above. The enable pins are now driven through the sequencer's own output cells, and each logic input of the IP has an RC ahead of its first stage. That crossing is now a row of the project's configuration (thin_oxide_stress_fast_cold), run in CI with the drawn blocks extracted. The tables above were not run again.

@@ -4,6 +4,8 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 ## Level shifters during a rail ramp
 
+- **vdd last with `recharge` low.** The startup bench with vdd ramping after vhigh and vmid and `recharge` held low (fast, schematic) ended with clamp_high 54 mV and clamp_source 68 mV away from the designed operating point. The rail-good sense had already seen vhigh and vmid, and its 7 us delay node let the shifter arm the charge devices when vdd was at about 1.3 V, so the rest of each driver's rise kicked the high and source gates beyond their rails. The delay resistor is now 10 Mohm (20 us with its 2 pF), so the gates are armed only after vdd has arrived, and the same case ends 3 mV from the operating point.
+
 - **High gate lagging vhigh.** In the startup bench the high input pfet saw 2.0 to 2.5 V gate-source while vhigh ramped, and the high switch turned on. The charge pfet was 1 um by 0.5 um, and its drive while vhigh is low comes from the pull-on diode, so it carried about 4 uA against the 6.5 uA that the 6 pF MIM needs at 1 V/us. We widened the high charge pfet to 8 um and the source charge pfet to 4 um. The largest lag is now 1.20 V, and their off leakage stays near 10 pA at ff and 85 C, so droop is unchanged.
 - **Sink charge drive following vhigh.** At ff with vmid absent the sink charge nfet reached 1.978 V. The mirror's output current grows with vhigh - vmid through channel-length modulation, and a 1.2 Mohm resistor turned that into gate drive (2.26 V at ff). The resistor and diode were replaced by two stacked diode-connected nfets on vmid, which bound the drive to about 1.4 V.
 - **Floating and over-stressed nodes in the recharge shifter.** sink_feed floated whenever `recharge` was high, so a 10 Mohm res_xhigh_po now holds it to vmid. The two gate-drain-shorted blocking nfets reached 4.7 to 4.95 V reverse gate-source when vmid came first. They are now gate-shorted junction diodes in their own deep n-well, like the blocking diodes of the mid switch. A pw2dn diode with vmid on both terminals was removed.
@@ -20,6 +22,11 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 ## Bias generator
 
+- **pbh helper past its gate rating with vhigh low.** With vdd and vmid up and vhigh too low to run its master, the helper XMHPH held pbh near vhigh and saw up to 5.61 V gate-source in a DC sweep at fast (5.80 V in a 10 us ramp). Three diode-connected pfet_g5v0d10v5 from pbh to its master's drain now carry the master's current once that gate-source passes about 4.5 V. The sweep gives 3.48 V at fast and 4.35 V at slow (doc/bias_repairs.md).
+- **Floating cascode nodes with vdd absent.** A DC sweep of vdd with the other rails up showed the node between each vdd-gated cascode and its sink floating up until the cascode saw 7.24 V gate-source (XMKH2, fast). A gate-shorted nfet_g5v0d10v5 in each cascode's p-well, with its drain on vdd, now holds the node within a diode of vdd (1.92 V at fast).
+- **Helper loops ringing.** The pbh, pbq and nbm helper loops crossed over near 260 kHz with 7 to 11 degrees of phase margin. A series res_xhigh_po and stacked MIM from each master's drain to its rail bring the margin to 55 to 61 degrees in the kick bench and 72 to 78 degrees with the loop broken.
+- **Clamp offset in the pulser (open).** The bias bench alone gives clamp offsets of 1.217 to 1.332 V over the corners, but in the pulser at fast the startup bench's operating point has clamp_low at 1.400 V and clamp_source at 1.261 V, because the off switches' leakage loads the class-A followers. That is outside the architecture's 1.2 to 1.35 V, on the same cause as the clamp rails under load below.
+
 - **Impact ionisation in current sinks.** The PDK models impact ionisation in g5v0d10v5 devices, so an uncascoded current sink at 6 to 8 V drain-source ran 80% high. Every sink that sees a high rail is cascoded, with the cascode's body on its own source.
 - **Matched devices in different bins.** The PDK picks a model bin by total width, so devices meant to match but of different total width differed by up to 75%. Matched devices are identical instances, or 20 um fingers with at least 20 um in all. Some 1.8 V sizes stop ngspice outright (W=4 L=1 nf=2, W=4 L=2 nf=2, pfet L=20 at ss), and are avoided.
 - **Super source follower oscillated.** Its internal high-impedance node and the 20 to 40 pF rail capacitance made two low poles. The followers are class A.
@@ -35,6 +42,8 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 ## Switches
 
+- **Logic overshoot at the enable pins.** The benches drove the pins through a hand-made two-inverter buffer with 100 ohm, whose gate-drain overlap kicked each pin about 60 to 70 mV above vdd at the start of a falling edge. At ff, -20 C and the highest rails the sink and low drivers' first stages saw 1.961 and 1.955 V. Every bench now drives the pins through the cell that the routed sequencer places at each output (sky130_fd_sc_hd__clkdlybuf4s15_1, from the kit's netlist) with the routed port wire from the flow's extraction and a 10 fF estimate for the wiring between the blocks. Each logic input of the IP also has an RC of about 6 kohm and 20 to 55 fF ahead of its first stage (about 0.3 ns), so an overshoot of the pin does not reach a thin gate. The burst at ff, -20 C (schematic) now gives 1.902 V.
+
 - **Switches too weak.** The first cut was sized for 35 mA at tt with 1 V of overdrive, but the overdrive at slow is Vc less the replica margin and the input drop, about 0.55 to 0.7 V. The high rise took 14.6 ns at slow and -20 C and 18.3 ns at slow and 85 C with the real bias. The PMOS cascodes went from 600 to 1200 um, the NMOS cascodes from 300 to 500 um, the input pfets from 240 to 624 um and the input nfets from 96 to 162 um, with the MIM couplers at 7.4 pF and the blocking diodes scaled with their cascodes. Each switch now peaks at 31.6 to 35.8 mA at slow and 85 C, and the slowest edge is 7.8 ns.
 - **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way.
 - **Enable pin overshoot at fast and cold (open).** At ff, -20 C, 1.89 V and the highest rails (`make crossings`, fast_cold_high) the sink and low drivers' first-stage nfets see 1.961 and 1.955 V. The enable pin goes 71 mV above vdd for about 30 ps at the start of its falling edge, while the first stage's output is still at 0 V. The bump comes from the gate-drain coupling of the logic buffer's output stage, and the small first stage loads the pin too lightly to absorb it. Extra pin capacitance would filter it but would move charge onto the logic's supply, so nothing is changed yet and the case is listed as pending.
@@ -44,9 +53,14 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 ## Idle output
 
-- **Idle output off vmid (open).** Between bursts the bleeder (about 200 kohm) does not hold the output at vmid against the off switches' leakage. At the end of the startup runs the output rests at 4.53 V at slow, 4.76 V at tt and 5.71 to 5.75 V at fast (vmid 5.25 V there), about 2.4 uA net at fast. The opening mid segment pulls it to vmid before the first edge, so no row is affected, but a lower bleeder resistance or less cascode leakage would be needed to hold the idle level.
+- **Idle output off vmid.** Between bursts the 200 kohm bleeder did not hold the output at vmid against the off switches' leakage. At the end of the startup runs the output rested at 4.53 V at slow, 4.76 V at tt and 5.71 to 5.75 V at fast (vmid 5.25 V there), about 2.4 uA net at fast, and after a burst it took about 35 us to settle. With that bleeder the burst at fast (schematic) could not measure its settling at all, because out was still more than 10 mV from rest when the run ended. The bleeder is now about 5 kohm (res_xhigh_po, 5.73 um by 14 um). The burst at fast and 85 C (`signoff sim signoff/zanthra.toml burst --corner fast --schematic`) gives an idle level 6 mV below vmid, 2.3 mV from rest 2 us after the release, and out within 10 mV of rest 0.96 us after the last edge. It adds about 15 uW at 5 kHz bursts.
+- **Idle level and the sink edge.** With out resting at vmid the first high step is a full 5 V, and by the fourth period the element's motional current moves out during the dead time before the sink turns on. The least sink cascode Vgs at the 10% point then fell from 1.64 V to 0.62 V at fast, on the last period only. The edge row is not affected (6.33 ns at fast and 85 C, schematic).
 
 ## Layout and extraction
+
+- **Resistor bars cost simulation time.** Each res_xhigh_po bar is a behavioural resistor in the kit's model. The first drawing of the recharge shifter split its resistors into 208 bars of at most 45 um, and the tt burst with it extracted ran over 18 minutes against about 5 with its schematic. The bars now run up to 120 um (86 bars). The mid switch, whose wide devices extract finger by finger, alone takes the burst from about 280 s to 660 s of analysis time.
+- **Step bench start levels.** With the 5 kohm bleeder the mid switch's sink step, started from vhigh by an initial condition only, had decayed toward vmid before the enable. Each step now holds out at its starting level through a switch that opens one 5 ns dead time before the enable, as the high and low switches would.
+- **Via stacks.** The shared drawing module's via stack left 0.04 um of met3 around via2 and 0.06 um of met4 around via3, under the kit's 0.065 um. Both margins are now 0.065 um.
 
 - **Well junctions in the drawn block.** Magic extracts no well diodes, so the clamp p-well and deep n-well junctions of the high switch could not stay in its schematic, which must match the layout. They moved to the pulser netlist as `high_switch_wells`, with the drawn areas (p-well 6.5 um2 and 10.2 um, deep n-well 21.25 um2 and 18.44 um) in place of the estimates (25 and 64 um2).
 - **Thick-oxide Vgs of 7.68 V after extraction.** The first burst with the extracted high switch reported 7.68 V gate-source on a cascode at tt. Magic writes each finger with its drain and source in either order, and the measurement took the source from the pin order, so for half the fingers it read gate to output. The measurement now takes the source as the conducting side (the lower diffusion of an nfet, the higher of a pfet), and a test holds the figures equal with the two pins swapped. The thick-oxide row stays at 2.29, 2.38 and 2.18 V at tt, slow and fast, as before the switches were drawn. The blocking diodes' Vgs now reads their forward drop (up to 1.32 V) while they conduct, where the pin order read 0.
