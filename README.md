@@ -25,8 +25,8 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 | diode-steered mid-level switch (sink and source branches) | `circuits/mid_switch.spice` |
 | cascode bias generator | `circuits/cascode_bias.spice` |
 | recharge shifter with rail-good sense | `circuits/recharge_shifter.spice` |
-| top level, bleeder, estimated wire loads and the high switch's well junctions | `circuits/pulser.spice` |
-| layout of the high and low switches | `layout/high_switch.py`, `layout/low_switch.py` |
+| top level, bleeder, estimated wiring between the blocks and the drawn blocks' well junctions | `circuits/pulser.spice` |
+| layout of the high, low and mid switches and the recharge shifter, with their shared drawing module | `layout/high_switch.py`, `layout/low_switch.py`, `layout/mid_switch.py`, `layout/recharge_shifter.py`, `layout/drawing.py` |
 | transmit sequencer, run in ngspice through d_cosim | `rtl/tx_sequencer.sv` |
 | its self-checking testbench and reset test (Icarus) | `benches/tx_sequencer_tb.sv`, `benches/tx_sequencer_reset_tb.sv` |
 | the sequencer through the stock OpenROAD flow (sky130hd) | `flow/` |
@@ -81,17 +81,24 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 ### Drawn blocks
 
-The high and low switches, each with its driver, level shifter, clamp and cascode, are drawn by `layout/high_switch.py` and `layout/low_switch.py` (klayout.db, run by `make layout` into `build/gds/`). Each has its own configuration of kind analog, whose one bench pulls the piezo load through one 5 V step with the project's own bias generator and recharge shifter. The figures below come from `signoff run signoff/high_switch.toml` and `signoff run signoff/low_switch.toml`, on the extracted layouts.
+The high, low and mid switches and the recharge shifter are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The whole-pulser benches of `signoff/zanthra.toml` simulate these four blocks extracted (Magic, capacitance only). The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet. The bias generator is not drawn yet, so it is simulated from its schematic everywhere, and it is listed in `signoff/pending`.
 
-| block | size | area | wiring capacitance | DRC, LVS | edge at tt / slow / fast | largest 1.8 V terminal pair at tt / slow / fast |
+Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. The MIM share is the footprint of both MIM layers over the block's area. Wiring capacitance, DRC, LVS and the rows come from `signoff run signoff/BLOCK.toml` on this revision.
+
+| block | size | area | MIM share | wiring capacitance | DRC, LVS | rows at tt / slow / fast |
 |---|---|---|---|---|---|---|
-| high_switch | 105.3 x 67.4 um | 7,089 um2 | 1,171 fF | clean, match | 4.94 / 5.28 / 4.98 ns | 1.822 / 1.754 / 1.902 V |
-| low_switch | 34.9 x 42.2 um | 1,474 um2 | 203 fF | clean, match | 4.26 / 4.03 / 4.93 ns | 1.828 / 1.775 / 1.903 V |
+| high_switch | 105.2 x 67.4 um | 7,089 um2 | 53% | 1,176 fF | clean, match | edge 5.01 / 5.35 / 5.07 ns; 1.8 V pair 1.806 / 1.723 / 1.909 V |
+| low_switch | 43.8 x 42.2 um | 1,848 um2 | 3% | 251 fF | clean, match | edge 4.31 / 4.08 / 5.02 ns; 1.8 V pair 1.806 / 1.723 / 1.909 V |
+| mid_switch | 304.2 x 74.8 um | 22,766 um2 | 21% | 2,211 fF | clean, match | sink edge 4.26 / 4.11 / 4.93 ns; source edge 4.69 / 4.92 / 4.79 ns; 1.8 V pair 1.808 / 1.719 / 1.898 V |
+| recharge_shifter | 145.1 x 165.5 um | 24,019 um2 | 5% | 730 fF | clean, match | 1.8 V pair 1.800 / 1.710 / 1.890 V; g5v0d10v5 gate-source 1.57 / 1.62 / 1.65 V; least charge drive 1.33 / 1.42 / 1.24 V |
+| core sum, four blocks | | 55,721 um2 | 17% | 4,368 fF | | |
 
 ![High switch](doc/layout_high_switch.png)
 ![Low switch](doc/layout_low_switch.png)
+![Mid switch](doc/layout_mid_switch.png)
+![Recharge shifter](doc/layout_recharge_shifter.png)
 
-The plots are drawn from the GDS by `scripts/plot_layout.py`.
+The plots are drawn from the GDS by `scripts/plot_layout.py` (`make layout_plots`). How each block is drawn, the metal sized for the switch current, and each step bench run once with wire resistance (outside CI) are in `doc/layout_notes.md`.
 
 ### Crossings
 

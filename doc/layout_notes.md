@@ -1,4 +1,6 @@
-# Layout notes: input filters, low-switch return path and wire resistance
+# Layout notes
+
+The drawn blocks are placed by one short klayout.db script each, on the layer table and primitives of `layout/drawing.py`. Figures on this page come from `signoff run signoff/BLOCK.toml` on the extracted layouts (Magic, capacitance only) unless a line says otherwise.
 
 ## Input filters
 
@@ -15,7 +17,7 @@ Sizes, areas and wiring are from `signoff run signoff/high_switch.toml` and `sig
 
 The recharge shifter is drawn as three bands. Its resistors form one bank at the bottom, its four MIM capacitors sit over the bank on met3 and met4, and its transistors stand in one row at the top. Between the bank and the row, a channel holds one horizontal met3 track per net (31 tracks). Every device terminal and every resistor end rises to its track on its own met2 riser, and each capacitor plate on a met4 riser. A resistor slides right in the bank until its two risers keep clear of the device row's risers.
 
-- Each resistor is an even number of equal straight res_xhigh_po bars (0.35 um wide, at most 44.94 um long, 0.85 um pitch) joined in met1, so both ends are at the top and no bend rule applies. The bar lengths multiply back to the schematic's lengths within 0.01% (for example 16 bars of 44.94 um for 719 um), and LVS merges them in series. The 0.69 um arm filter resistor is a single bar. The bank has 188 narrow bars and the wide one in one urpm, npc and psdm region inside a vss ring.
+- Each resistor is an even number of equal straight res_xhigh_po bars (0.35 um wide, at most 120 um long, 0.85 um pitch) joined in met1, so both ends are at the top and no bend rule applies. The bar lengths multiply back to the schematic's lengths within 0.01% (for example 6 bars of 119.84 um for 719 um), and LVS merges them in series. The 0.69 um arm filter resistor is a single bar. The bank has 86 narrow bars and the wide one in one urpm, npc and psdm region inside a vss ring. A first drawing with bars of at most 45 um (208 bars) made the tt burst with the shifter extracted run over 18 minutes, because each bar is a behavioural resistor in the kit's model.
 - The transistors are grouped by body, each group in its own vss guard ring: thin nfets on the substrate, the vdd n-well, the thick nfets on the substrate, the thin vhigh n-well, the thick vhigh n-well, one deep n-well pocket for each blocking diode (p-well and deep n-well on on_feed, and on sink_feed) and the vmid pocket. The vmid pocket holds the thin sink nfets in a p-well on vmid over a deep n-well on vmid, and its n-well runs on beside the pocket to hold the vmid pfets. The on_ref and on_out mirror pair sits side by side at the left of the thick vhigh group.
 - Source and drain strips are 0.5 um wide, so that every strip of a 0.15 um device gets its own riser.
 
@@ -23,10 +25,10 @@ Magic extracts no well diodes, so the three deep n-well junctions moved to recha
 
 | figure | value |
 |---|---|
-| size | 176.1 um x 90.6 um |
-| area | 15,953 um2 |
-| MIM share | 7.4% (1,177 um2 of capm) |
-| wiring | 734.6 fF |
+| size | 145.1 um x 165.5 um |
+| area | 24,019 um2 |
+| MIM share | 5% |
+| wiring | 730 fF |
 
 The ramp testbench (benches/recharge_shifter_ramp.sp) takes the block alone, with the gates of the three charge devices it drives, through a 10 us ramp of vdd, vmid and vhigh together. It runs once with `recharge` held low and once held high, and reads the gates 30 us after the ramp. The drive is each gate's distance inside its rail in the sense that turns its charge device on. The stress limits are the specification's. The drive band is the design's intent: at least 1.0 V, so that each charge device turns on with margin, and at most 1.95 V, the thin-oxide rating of the charge devices. With `recharge` low the gates must rest within 0.1 V of their rails once the rail-good delay has passed. Figures are from `signoff run signoff/recharge_shifter.toml`, extracted layout, capacitance only.
 
@@ -71,3 +73,18 @@ Each drawn step bench was run once with wire resistance, from a copy of the bloc
 | low_switch before the return-path change, with wire resistance | 5.64 | 5.42 | 6.34 |
 
 Wire resistance slows the high switch's edge by about 20% and the low switch's by 20 to 24%. The joined return and wider output took back about 0.4 ns of the low switch's resistive slowdown. Every edge stays well inside the 15 ns row. The thin-oxide stress figures did not change with wire resistance (1.83, 1.78 and 1.90 V at tt, slow and fast).
+
+## Mid switch
+
+The source branch repeats the high switch's array in n-wells on vmid. The sink cascode and the two blocking diodes each sit in their own deep n-well ring, the thin sink input has its own deep n-well on vmid, and the sink clamp has its own n-well on clamp_sink. Every vss ring is joined in met1, and vdd and vmid run as met4 rails across the top. The well junctions (the two diodes' deep n-wells, 788.2 um2 each, the three deep n-wells on vmid, 1,102.4 um2 together, and the source clamp's p-well) are in `mid_switch_wells` in the pulser netlist, with the drawn areas.
+
+Metal that carries switch current: out and source_cascode run in 2.2 um met2 columns, the buses and joins in 4.9 to 21 um of met2, sink_drain in a 2.2 um column, and vmid in 1.8 um and 1.6 um of met2 into a 3 um met4 rail, joined by via stacks of 28 cuts. The narrowest, the 1.6 um column, carries 9.8 mA RMS at the 6.1 mA/um met2 figure against about 9 mA in a burst.
+
+| figure | value |
+|---|---|
+| size | 304.2 um x 74.8 um |
+| area | 22,766 um2 |
+| MIM share | 21% |
+| wiring | 2,211 fF |
+
+A mid-switch step never settles exactly at vmid, because the conducting blocking diode leaves out a junction drop short of it (5.43 to 5.79 V after the sink step, 4.07 to 4.71 V after the source step). The step bench (`benches/mid_switch_step.sp`) therefore takes each step between the level just before the enable and the level 40 to 45 ns after it, and fails if that level is more than 1 V from vmid. Out is held at its starting level through a switch that opens one 5 ns dead time before the enable. No wire-resistance run of the mid switch or the recharge shifter was made.
