@@ -18,9 +18,9 @@ XMCH gate charge_high_n vhigh vhigh sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 as=2.
 
 * INPUT SWITCH
 * The gate swings only 0.95 vdd, so this device is near its threshold at the slow corner and its drop
-* grows when cold. Wider lowers the drop but costs charge, and at fast this width already draws
-* 1.48 pC a transition with the layout extracted.
-XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 ad=181 ps=1308 pd=1308 ; 0.25 V at 35 mA, slow and hot
+* grows when cold. Wider lowers the drop but costs charge: at 624 um the drive drew 1.52 pC a
+* transition at fast with the layout extracted and the sequencer's own output cell on the pin.
+XMIN drain gate vhigh vhigh sky130_fd_pr__pfet_01v8 W=528 L=0.15 nf=88 as=153 ad=153 ps=1107 pd=1107 ; about 0.3 V at 35 mA, slow and hot
 
 * CLAMP
 * p-well on clamp_high inside a deep n-well on vhigh; its junctions are in the pulser netlist

@@ -42,7 +42,7 @@ XCO source_drive source_gate sky130_fd_pr__cap_mim_m3_1 W=61 L=61 ; 7.4 pF
 XMOCH source_gate charge_source_n vmid vmid sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide, to follow a vmid ramp
 
 * SOURCE INPUT SWITCH
-XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=624 L=0.15 nf=104 as=181 ad=181 ps=1308 pd=1308 ; as the high input
+XMOIN source_drain source_gate vmid vmid sky130_fd_pr__pfet_01v8 W=528 L=0.15 nf=88 as=153 ad=153 ps=1107 pd=1107 ; as the high input
 
 * SOURCE CLAMP
 * p-well on clamp_source inside a deep n-well on vmid; its junctions are in the pulser netlist

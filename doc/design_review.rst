@@ -146,7 +146,7 @@ The landed design, with the high and low switches drawn, was reviewed again by r
      - The pbh, pbq and nbm helper loops peaked by 33 to 37 dB and rang with about 8 degrees of phase margin.
      - Loop stability
      - A series res_xhigh_po and stacked MIM from each master's drain to its rail.
-     - ``bias_stability`` (the ``helper_phase_margin`` row of signoff/cascode_bias.toml) at tt, slow and fast. The block is not drawn yet, so the row holds its schematic and is listed in signoff/pending.
+     - ``bias_stability`` (the ``helper_phase_margin`` row of signoff/cascode_bias.toml) at tt, slow and fast, on the drawn block extracted.
    * - V5
      - The settling figure passed a reference that never starts.
      - Start-up proof

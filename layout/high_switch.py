@@ -26,7 +26,7 @@ def resistor(x, y0, width, length):
 # INPUT AND CASCODE ROWS
 # Rows run input, cascode, cascode, input. Each drain bus covers the drain half of an input row and the source
 # half of the cascode row beside it, so the drain node stays a few microns long. Even strips are sources.
-INPUT_FINGERS, CASCODE_FINGERS = 52, 30
+INPUT_FINGERS, CASCODE_FINGERS = 44, 30
 input_right = INPUT_FINGERS * 0.44 + 0.29
 cascode_right = CASCODE_FINGERS * 0.79 + 0.29
 

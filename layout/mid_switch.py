@@ -125,7 +125,7 @@ def cascode_well(x, y, gate_out=False):
 
 # SOURCE BRANCH
 # The source input and cascode arrays repeat the high switch's rows, with the n-wells on vmid.
-INPUT_FINGERS, CASCODE_FINGERS = 52, 30
+INPUT_FINGERS, CASCODE_FINGERS = 44, 30
 input_right = INPUT_FINGERS * 0.44 + 0.29
 cascode_right = CASCODE_FINGERS * 0.79 + 0.29
 

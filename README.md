@@ -26,7 +26,7 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 | cascode bias generator | `circuits/cascode_bias.spice` |
 | recharge shifter with rail-good sense | `circuits/recharge_shifter.spice` |
 | top level, bleeder, estimated wiring between the blocks and the drawn blocks' well junctions | `circuits/pulser.spice` |
-| layout of the high, low and mid switches and the recharge shifter, with their shared drawing module | `layout/high_switch.py`, `layout/low_switch.py`, `layout/mid_switch.py`, `layout/recharge_shifter.py`, `layout/drawing.py` |
+| layout of every block, with the shared drawing module | `layout/high_switch.py`, `layout/low_switch.py`, `layout/mid_switch.py`, `layout/recharge_shifter.py`, `layout/cascode_bias.py`, `layout/drawing.py` |
 | transmit sequencer, run in ngspice through d_cosim | `rtl/tx_sequencer.sv` |
 | its self-checking testbench and reset test (Icarus) | `benches/tx_sequencer_tb.sv`, `benches/tx_sequencer_reset_tb.sv` |
 | the sequencer through the stock OpenROAD flow (sky130hd) | `flow/` |
@@ -81,22 +81,24 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 ### Drawn blocks
 
-The high, low and mid switches and the recharge shifter are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The whole-pulser benches of `signoff/zanthra.toml` simulate these four blocks extracted (Magic, capacitance only). The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet. The bias generator is not drawn yet, so it is simulated from its schematic everywhere, and it is listed in `signoff/pending`.
+All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic: with it extracted as well, a burst would take well over the time-outs of CI, so this is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
 
 Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. The MIM share is the footprint of both MIM layers over the block's area. Wiring capacitance, DRC, LVS and the rows come from `signoff run signoff/BLOCK.toml` on this revision.
 
 | block | size | area | MIM share | wiring capacitance | DRC, LVS | rows at tt / slow / fast |
 |---|---|---|---|---|---|---|
-| high_switch | 105.2 x 67.4 um | 7,089 um2 | 53% | 1,176 fF | clean, match | edge 5.01 / 5.35 / 5.07 ns; 1.8 V pair 1.806 / 1.723 / 1.909 V |
+| high_switch | 105.2 x 67.4 um | 7,089 um2 | 53% | 1,151 fF | clean, match | edge 5.38 / 5.84 / 5.39 ns; 1.8 V pair 1.806 / 1.723 / 1.909 V |
 | low_switch | 43.8 x 42.2 um | 1,848 um2 | 3% | 251 fF | clean, match | edge 4.31 / 4.08 / 5.02 ns; 1.8 V pair 1.806 / 1.723 / 1.909 V |
-| mid_switch | 304.2 x 74.8 um | 22,766 um2 | 21% | 2,211 fF | clean, match | sink edge 4.26 / 4.11 / 4.93 ns; source edge 4.69 / 4.92 / 4.79 ns; 1.8 V pair 1.808 / 1.719 / 1.898 V |
+| mid_switch | 304.2 x 74.8 um | 22,766 um2 | 21% | 2,186 fF | clean, match | sink edge 4.26 / 4.11 / 4.93 ns; source edge 5.01 / 5.33 / 5.07 ns; 1.8 V pair 1.808 / 1.719 / 1.898 V |
 | recharge_shifter | 145.1 x 165.5 um | 24,019 um2 | 5% | 730 fF | clean, match | 1.8 V pair 1.800 / 1.710 / 1.890 V; g5v0d10v5 gate-source 1.57 / 1.62 / 1.65 V; least charge drive 1.33 / 1.42 / 1.24 V |
-| core sum, four blocks | | 55,721 um2 | 17% | 4,368 fF | | |
+| cascode_bias | 1004.9 x 440.9 um | 443,028 um2 | 18% | 33,383 fF | clean, match | rail offset 0.016 / 0.030 / 0.017 V; settling 44.5 / 56.4 / 35.0 us; helper phase margin 53.8 / 53.5 / 53.1 degrees |
+| core sum, five blocks | | 498,749 um2 | 18% | 37,701 fF | | |
 
 ![High switch](doc/layout_high_switch.png)
 ![Low switch](doc/layout_low_switch.png)
 ![Mid switch](doc/layout_mid_switch.png)
 ![Recharge shifter](doc/layout_recharge_shifter.png)
+![Bias generator](doc/layout_cascode_bias.png)
 
 The plots are drawn from the GDS by `scripts/plot_layout.py` (`make layout_plots`). How each block is drawn, the metal sized for the switch current, and each step bench run once with wire resistance (outside CI) are in `doc/layout_notes.md`.
 

@@ -52,7 +52,7 @@ The block's own configuration holds three rows on the extracted block. The power
 | rail settling (us) | at most 100 | 43.8 | 52.6 | 33.4 |
 | helper phase margin (deg) | at least 45 | 57.2 | 58.0 | 55.4 |
 
-These are schematic figures from `signoff sim signoff/cascode_bias.toml BENCH --corner C --schematic`. The block is not drawn yet, so no extracted figure exists.
+These are schematic figures from `signoff sim signoff/cascode_bias.toml BENCH --corner C --schematic`. The drawn block's figures, from `signoff run signoff/cascode_bias.toml` on the extraction, are in doc/layout_bias_notes.md and the README.
 
 The bias load bench at tt barely moves. The step ring falls from 0.059 to 0.050, the gate kicks stay at 58 to 60 mV, and the power-up settling goes from 41.0 to 42.6 us. The figure before the repair is from plain ngspice with the kit's tt files, the one after from `signoff sim`.
 

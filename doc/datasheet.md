@@ -24,11 +24,11 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 
 | block | contents | view |
 |---|---|---|
-| high_switch | driver, 7.4 pF MIM, charge pfet, 624 um input pfet, clamp, 1200 um cascode | drawn, extracted |
+| high_switch | driver, 7.4 pF MIM, charge pfet, 528 um input pfet, clamp, 1200 um cascode | drawn, extracted |
 | low_switch | two-stage driver, 162 um input nfet, clamp, 500 um cascode | drawn, extracted |
-| mid_switch | sink and source branches, each with level shifter, input device, clamp, cascode and gate-shorted blocking diode | schematic |
-| cascode_bias | clamp and gate rails of the four switches, power-up clamps | schematic |
-| recharge_shifter | charge-gate shifter with rail-good sense | schematic |
+| mid_switch | sink and source branches, each with level shifter, input device, clamp, cascode and gate-shorted blocking diode | drawn, extracted |
+| cascode_bias | clamp and gate rails of the four switches, power-up clamps, compensated helper loops | drawn and extracted on its own; schematic in the whole-pulser benches |
+| recharge_shifter | charge-gate shifter with rail-good sense | drawn, extracted |
 | tx_sequencer | burst sequencer, 200 MHz | RTL, routed on sky130hd |
 
 ## Pins

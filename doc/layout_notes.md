@@ -8,7 +8,7 @@ The high and low switches now carry the input RC of their schematics. Each resis
 
 | block | resistor place | filter MIM | size (um) | area (um2) | MIM share | wiring (fF) |
 |---|---|---|---|---|---|---|
-| high_switch | right of the driver ring, high_in under the ring in met1 then met2 | 3 x 3, left of the resistor, bottom plate to the outer ring | 105.25 x 67.35 | 7088.6 | 52.6% | 1175.8 |
+| high_switch | right of the driver ring, high_in under the ring in met1 then met2 | 3 x 3, left of the resistor, bottom plate to the outer ring | 105.25 x 67.35 | 7088.6 | 52.6% | 1151.1 |
 | low_switch | left of the driver, low_in on the old input strap | 5 x 5, bottom plate to the left vss strap | 43.78 x 42.20 | 1847.5 | 2.7% | 250.8 |
 
 Sizes, areas and wiring are from `signoff run signoff/high_switch.toml` and `signoff run signoff/low_switch.toml` (capacitance only), and the MIM share is the capm area over the cell's bounding box.
@@ -85,6 +85,6 @@ Metal that carries switch current: out and source_cascode run in 2.2 um met2 col
 | size | 304.2 um x 74.8 um |
 | area | 22,766 um2 |
 | MIM share | 21% |
-| wiring | 2,211 fF |
+| wiring | 2,186 fF |
 
 A mid-switch step never settles exactly at vmid, because the conducting blocking diode leaves out a junction drop short of it (5.43 to 5.79 V after the sink step, 4.07 to 4.71 V after the source step). The step bench (`benches/mid_switch_step.sp`) therefore takes each step between the level just before the enable and the level 40 to 45 ns after it, and fails if that level is more than 1 V from vmid. Out is held at its starting level through a switch that opens one 5 ns dead time before the enable. No wire-resistance run of the mid switch or the recharge shifter was made.
