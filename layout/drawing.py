@@ -116,6 +116,20 @@ class Drawing:
                 self.box("poly", centre + SD / 2, gate_low, centre + SD / 2 + length, gate_high)
         return strips
 
+    def resistor(self, x, y0, width, length):
+        """Vertical res_xhigh_po bar centred on x, body from y0; each head is a 2 um licon slot under li and met1."""
+        bottom, top = y0 - 2.08, y0 + length + 2.08
+        self.box("poly", x - width / 2, bottom, x + width / 2, top)
+        self.box("polyres", x - width / 2, y0, x + width / 2, y0 + length)
+        self.box("urpm", x - max(width / 2 + 0.2, 0.635), bottom - 0.2, x + max(width / 2 + 0.2, 0.635), top + 0.2)
+        self.box("npc", x - width / 2 - 0.095, bottom - 0.095, x + width / 2 + 0.095, top + 0.095)
+        self.box("psdm", x - width / 2 - 0.11, bottom - 0.11, x + width / 2 + 0.11, top + 0.11)
+        for low, high in ((bottom, y0 + 0.08), (y0 + length - 0.08, top)):
+            self.box("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
+            self.box("li", x - width / 2, low, x + width / 2, high)
+            self.cuts("mcon", x - width / 2, low + 0.06, x + width / 2, high - 0.06)
+            self.box("met1", x - width / 2, low, x + width / 2, high)
+
     def ring(self, x1, y1, x2, y2, implant="psdm", met1=True):
         """A tap ring 0.41 um wide, outer edges given; psdm on the substrate or a p-well, nsdm in an n-well."""
         sides = ((x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2), (x1, y1, x1 + TAP, y2), (x2 - TAP, y1, x2, y2))

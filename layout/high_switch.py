@@ -5,22 +5,7 @@ from drawing import Drawing
 drawing = Drawing("high_switch")
 box, cuts, label = drawing.box, drawing.cuts, drawing.label
 strap_column, strap_row, tap_row = drawing.strap_column, drawing.strap_row, drawing.tap_row
-poly_bar, fingers, ring = drawing.poly_bar, drawing.fingers, drawing.ring
-
-
-def resistor(x, y0, width, length):
-    """Vertical res_xhigh_po bar centred on x, body from y0; each head is a 2 um licon slot under li and met1."""
-    bottom, top = y0 - 2.08, y0 + length + 2.08
-    box("poly", x - width / 2, bottom, x + width / 2, top)
-    box("polyres", x - width / 2, y0, x + width / 2, y0 + length)
-    box("urpm", x - max(width / 2 + 0.2, 0.635), bottom - 0.2, x + max(width / 2 + 0.2, 0.635), top + 0.2)
-    box("npc", x - width / 2 - 0.095, bottom - 0.095, x + width / 2 + 0.095, top + 0.095)
-    box("psdm", x - width / 2 - 0.11, bottom - 0.11, x + width / 2 + 0.11, top + 0.11)
-    for low, high in ((bottom, y0 + 0.08), (y0 + length - 0.08, top)):
-        box("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
-        box("li", x - width / 2, low, x + width / 2, high)
-        cuts("mcon", x - width / 2, low + 0.06, x + width / 2, high - 0.06)
-        box("met1", x - width / 2, low, x + width / 2, high)
+poly_bar, fingers, ring, resistor = drawing.poly_bar, drawing.fingers, drawing.ring, drawing.resistor
 
 
 # INPUT AND CASCODE ROWS

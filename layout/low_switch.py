@@ -3,7 +3,7 @@ import sys
 from drawing import Drawing, SD, TAP
 
 drawing = Drawing("low_switch")
-box, cuts, label = drawing.box, drawing.cuts, drawing.label
+box, cuts, label, resistor = drawing.box, drawing.cuts, drawing.label, drawing.resistor
 
 
 def via1(x, y1, y2):
@@ -93,21 +93,6 @@ def tap_ring(x1, y1, x2, y2, kind, mcon=None):
     # The side strips stop short of the corners so that their licons keep clear of the end strips'.
     tap_strip(x1, y1 + TAP, x1 + TAP, y2 - TAP, kind, mcon.get("left", ()), TAP / 2)
     tap_strip(x2 - TAP, y1 + TAP, x2, y2 - TAP, kind, mcon.get("right", ()), TAP / 2)
-
-
-def resistor(x, y0, width, length):
-    """Vertical res_xhigh_po bar centred on x, body from y0; each head is a 2 um licon slot under li and met1."""
-    bottom, top = y0 - 2.08, y0 + length + 2.08
-    box("poly", x - width / 2, bottom, x + width / 2, top)
-    box("polyres", x - width / 2, y0, x + width / 2, y0 + length)
-    box("urpm", x - max(width / 2 + 0.2, 0.635), bottom - 0.2, x + max(width / 2 + 0.2, 0.635), top + 0.2)
-    box("npc", x - width / 2 - 0.095, bottom - 0.095, x + width / 2 + 0.095, top + 0.095)
-    box("psdm", x - width / 2 - 0.11, bottom - 0.11, x + width / 2 + 0.11, top + 0.11)
-    for low, high in ((bottom, y0 + 0.08), (y0 + length - 0.08, top)):
-        box("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
-        box("li", x - width / 2, low, x + width / 2, high)
-        cuts("mcon", x - width / 2, low + 0.06, x + width / 2, high - 0.06)
-        box("met1", x - width / 2, low, x + width / 2, high)
 
 
 # SWITCH ARRAY

@@ -138,22 +138,30 @@ A 5 MHz burst needs the high and low segment and the mid segment to add up to 10
 
 ## Layout
 
+| block | size | area | MIM share | wiring capacitance | DRC, LVS |
+|---|---|---|---|---|---|
+| high_switch | 105.2 x 67.4 um | 7,089 um2 | 53% | 1,151 fF | clean, match |
+| low_switch | 43.8 x 42.2 um | 1,848 um2 | 3% | 251 fF | clean, match |
+| mid_switch | 304.2 x 74.8 um | 22,766 um2 | 21% | 2,186 fF | clean, match |
+| recharge_shifter | 145.1 x 165.5 um | 24,019 um2 | 5% | 730 fF | clean, match |
+| cascode_bias | 1004.9 x 440.9 um | 443,028 um2 | 18% | 33,383 fF | clean, match |
+| core, five blocks | | 498,749 um2 | 18% | 37,701 fF | |
+
+Every block is drawn by its own script in `layout/`, and the figures come from `signoff run signoff/BLOCK.toml` on this revision (Magic extraction, capacitance only). The MIM share is the footprint of both MIM layers over the block's area, printed by `scripts/layout_summary.py`. The blocks are not yet placed together, so the wiring between them is estimated in the pulser netlist. The bias generator is simulated from its schematic in the whole-pulser benches.
+
 ![High switch](layout_high_switch.png)
 ![Low switch](layout_low_switch.png)
-
-| block | size | area | wiring capacitance | DRC, LVS |
-|---|---|---|---|---|
-| high_switch | 105.3 x 67.4 um | 7,089 um2 | 1,171 fF | clean, match |
-| low_switch | 34.9 x 42.2 um | 1,474 um2 | 203 fF | clean, match |
-
-The mid switch, bias generator and recharge shifter are not drawn. The layouts are drawn by `layout/high_switch.py` and `layout/low_switch.py`, and the plots by `scripts/plot_layout.py` from their GDS. The figures come from `signoff run signoff/high_switch.toml` and `signoff run signoff/low_switch.toml`.
+![Mid switch](layout_mid_switch.png)
+![Recharge shifter](layout_recharge_shifter.png)
+![Bias generator](layout_cascode_bias.png)
 
 ## What was not simulated
 
 - Reverse recovery of the blocking diodes. The PDK's junction model has no transit time.
 - Substrate currents, including the vertical bipolar paths of the wells. ngspice does not show them.
 - The noise of the clocked circuit. ngspice has no periodic noise analysis and its devices are silent in transient, and no estimate from `.noise` has been made.
-- The mid switch, bias generator and recharge shifter after extraction.
+- The bias generator after extraction inside the whole pulser. It is extracted and simulated only in its own configuration.
+- Wire resistance, except in the single runs of the high and low switches' step benches recorded in doc/layout_notes.md.
 - The model's HD2 has been compared with the transistors at tt only.
 
 ## Unmet figures

@@ -65,6 +65,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Well junctions in the drawn block.** Magic extracts no well diodes, so the clamp p-well and deep n-well junctions of the high switch could not stay in its schematic, which must match the layout. They moved to the pulser netlist as `high_switch_wells`, with the drawn areas (p-well 6.5 um2 and 10.2 um, deep n-well 21.25 um2 and 18.44 um) in place of the estimates (25 and 64 um2).
 - **Thick-oxide Vgs of 7.68 V after extraction.** The first burst with the extracted high switch reported 7.68 V gate-source on a cascode at tt. Magic writes each finger with its drain and source in either order, and the measurement took the source from the pin order, so for half the fingers it read gate to output. The measurement now takes the source as the conducting side (the lower diffusion of an nfet, the higher of a pfet), and a test holds the figures equal with the two pins swapped. The thick-oxide row stays at 2.29, 2.38 and 2.18 V at tt, slow and fast, as before the switches were drawn. The blocking diodes' Vgs now reads their forward drop (up to 1.32 V) while they conduct, where the pin order read 0.
 - **Charge per transition at fast.** With both switches extracted the burst at fast draws 1.48 pC per transition against 1.27 pC on the schematic and the 1.5 pC limit (`signoff sim ... burst --corner fast`). The 318 fF that Magic lists from the drive plate to the gate is its metal4-over-metal3 overlap counted over the capacitor, in parallel with the device, and it accounts for only about 11 fC of the rise. The gate-side parasitics carry the rest: 61.5 fF from the metal3 plate to vss and 39.9 fF from the gate strap over the vhigh n-well, which the driver must also swing through the MIM. The margin is thin and is listed as such.
+- **Charge per transition at fast, with the sequencer's output cell.** With the mid switch and recharge shifter extracted and the pins driven through the sequencer's own output cell and the input RC, the burst at fast drew 1.52 pC when the high switch turned off and 1.51 pC when the source switch did, against the 1.5 pC row (`signoff sim signoff/zanthra.toml burst --corner fast`, four blocks extracted). On the schematic the input RC alone adds 0.023 pC (1.308 against 1.285 pC), since each of these drivers is one inverter that then sees a slower input edge. The charge is mostly the gate node of the 624 um input pfet swung through the MIM, so both input pfets are now 528 um (88 fingers), which the edge rows can afford.
 
 ## Model
 
