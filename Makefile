@@ -37,10 +37,15 @@ bench: rtl layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, since the block configurations are short beside the pulser's.
 test: rtl layout unit
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
-	    tail -n 1 build/$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).log; \
+	    echo "== $$config"; cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
