@@ -26,7 +26,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A diode-connected g5v0d10v5 blocking diode sees 5.75 V gate-source, and a p+/n-well diode sends most of the source current to the substrate through its vertical PNP.
      - Thick-oxide Vgs, function on silicon, latch-up
      - Gate-shorted nfet_g5v0d10v5 in its own deep n-well, with gate, source, p-well and deep n-well on the anode. It blocks on its drain-source rating.
-     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``), at fast in CI and at both rail crossings in ``make crossings`` (doc/crossings.md, schematic). Vgs is 0 while a diode blocks and at most 1.32 V (its forward drop, taken from the conducting side) while it conducts, and Vds reaches 5.75 V at the wide rail split. Reverse recovery is not modelled by the PDK and is not simulated.
+     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``), at fast in CI and at both rail crossings in ``make crossings`` (doc/crossings.md, schematic). Vgs is 0 while a diode blocks and at most 1.32 V (its forward drop, taken from the conducting side) while it conducts, and Vds reaches 5.75 V at the wide rail split. Reverse recovery is not modelled by the PDK and is not simulated. With the mid switch extracted its devices carry Magic's names, so the burst no longer prints the two diode figures; the thick-oxide rows still hold every g5v0d10v5 device, the diodes included.
    * - F4
      - Releasing the load after a short closing segment lets it ring up to 3.9 V beyond a rail, and the clamp pfet of the low switch then sees 2.05 to 2.2 V.
      - Thin-oxide stress, latch-up

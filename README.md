@@ -37,26 +37,31 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/zanthra.toml` on the revision that added this table, the same run that `.ci/run` makes. The high and low switches are simulated from their extracted layouts (Magic, capacitance only), and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt.
+The figures below come from `signoff run signoff/zanthra.toml` on the revision that added this table, the same run that `.ci/run` makes. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
 
 | figure (bench) | limit | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
 | plateaus reached (burst) | at least 16 | 16 | 16 | 16 | |
-| output swing (burst) | at least 8.5 V | 9.87 V | 9.37 V | 10.34 V | |
-| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 5.76 ns | 6.23 ns (-20 C), 7.93 ns (85 C) | 5.82 ns | |
-| charge from 1.8 V per switch transition (burst) | at most 1.5 pC | 1.33 pC | 1.19 pC | 1.48 pC | |
-| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.876 V | 1.817 V | 1.949 V | 1.872 to 1.880 V |
-| largest g5v0d10v5 gate-source (burst) | at most 5.5 V | 2.29 V | 2.38 V | 2.18 V | |
-| largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.65 V | 8.22 V | 9.10 V | |
-| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.22 mV | 0.93 mV | 0.46 mV | |
-| average power at 5 kHz (power) | at most 0.4 mW | 0.226 mW | | | |
+| output swing (burst) | at least 8.5 V | 9.83 V | 9.34 V | 10.30 V | |
+| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 6.16 ns | 6.85 ns (-20 C), 8.54 ns (85 C) | 6.16 ns | |
+| charge from 1.8 V per switch transition (burst) | at most 1.5 pC | 1.18 pC | 1.05 pC | 1.35 pC | |
+| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.810 V | 1.723 V | 1.898 V | 1.808 to 1.810 V |
+| the same at fast and -20 C (burst, project) | at most 1.95 V | | | 1.900 V | |
+| largest g5v0d10v5 gate-source (burst) | at most 5.5 V | 2.29 V | 2.37 V | 2.17 V | |
+| largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.64 V | 8.21 V | 9.09 V | |
+| idle output less vmid (burst, project) | within 50 mV | -5.9 mV | -5.2 mV | 9.7 mV | -6.4 to -4.8 mV |
+| out from its rest 2 us after the release (burst, project) | at most 10 mV | 2.5 mV | 2.6 mV | 2.3 mV | |
+| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.82 mV | 2.39 mV | 2.28 mV | |
+| average power at 5 kHz (power) | at most 0.4 mW | 0.236 mW | | | |
 | largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V | |
-| largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.09 V | 3.05 V | 3.10 V | |
-| bias settling after the last rail (startup) | at most 100 us | 41.2 us | 50.8 us | 33.4 us | |
-| mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.54 V | 0.61 V | 0.46 V | |
-| slowest edge, stretch (burst) | at most 10 ns | 5.76 ns | 6.23 ns | 5.82 ns | |
-| HD2 of the four-period burst (model) | at most -26 dBc | -53.5 dBc | -45.1 dBc | -45.7 dBc | -65.2 to -51.1 dBc |
-| model HD2 against the transistor burst (agreement) | at most 3 dB | 0.45 dB | | | |
+| largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V | |
+| bias settling after the last rail (startup) | at most 100 us | 42.4 us | 58.7 us | 33.6 us | |
+| bias rails from their designed operating point, every order (startup, project) | at most 50 mV | 1.9 mV | 30.8 mV | 3.1 mV | |
+| voltage across the reference resistor, every order (startup, project) | at least 0.2 V | 0.354 V | 0.341 V | 0.365 V | |
+| mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.53 V | 0.60 V | 0.45 V | |
+| slowest edge, stretch (burst) | at most 10 ns | 6.16 ns | 6.85 ns | 6.16 ns | |
+| HD2 of the four-period burst (model) | at most -26 dBc | -50.45 dBc | -43.85 dBc | -53.70 dBc | -56.43 to -46.09 dBc |
+| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.96 dB | | | |
 | sequencer testbench failures and unknown outputs after reset (sequencer) | 0 and 0 | 0 and 0 | | | |
 | worst slack at slow and at fast, and violations, routed sequencer (flow) | at least 0 ns, 0 | 0.217 ns, 0.101 ns, 0 | | | |
 
@@ -64,20 +69,23 @@ The same runs print figures for the design review. They gate nothing.
 
 | figure (burst) | tt | slow, -20 C | slow, 85 C | fast |
 |---|---|---|---|---|
-| 50% delay, high rise / high fall / low fall / low rise (ns) | 3.67 / 2.69 / 3.38 / 2.69 | 4.14 / 2.67 / 3.40 / 2.87 | 4.98 / 3.83 / 4.87 / 3.65 | 3.51 / 3.03 / 3.72 / 2.69 |
-| entering skew, high rise less low fall (budget 0.5 ns) | 0.29 ns | 0.73 ns | 0.11 ns | -0.57 ns |
-| leaving skew, high fall less low rise (budget 0.5 ns) | -0.06 ns | -0.22 ns | 0.18 ns | 0.34 ns |
-| half-pulse width difference | 0.35 ns | 0.95 ns | -0.28 ns | -0.92 ns |
-| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.87 / 1.72 / 1.77 / 1.85 | 1.90 / 1.72 / 1.81 / 1.89 | 1.72 / 1.60 / 1.62 / 1.70 | 1.78 / 1.64 / 1.66 / 1.75 |
-| largest bias-rail excursion over the burst | 93 mV | 79 mV | 75 mV | 102 mV |
-| blocking diode Vds, sink / source (its Vgs is 0 while it blocks and at most 1.32 V, the forward drop, while it conducts) | 4.99 / 5.00 V | 4.74 / 4.75 V | 4.73 / 4.74 V | 5.23 / 5.25 V |
-| ngspice transient points / analysis time | 51,072 / 281 s | 50,980 / 310 s | 50,118 / 296 s | 51,544 / 291 s |
+| 50% delay, worst of each making switch, high / sink / low / source (ns) | 4.64 / 3.36 / 4.16 / 3.45 | 5.43 / 3.73 / 4.51 / 3.97 | 6.22 / 4.72 / 5.94 / 4.59 | 4.28 / 3.39 / 4.27 / 3.17 |
+| entering skew, high rise less low fall (budget 0.5 ns) | 0.48 ns | 0.92 ns | 0.29 ns | -0.21 ns |
+| leaving skew, high fall less low rise (budget 0.5 ns) | -0.13 ns | -0.26 ns | 0.12 ns | 0.22 ns |
+| half-pulse width difference | 0.61 ns | 1.18 ns | 0.29 ns | -0.44 ns |
+| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.83 / 0.81 / 1.76 / 1.03 | 1.87 / 0.94 / 1.81 / 1.15 | 1.69 / 0.73 / 1.62 / 0.98 | 1.75 / 0.67 / 1.66 / 0.88 |
+| largest bias-rail excursion to the end of the closing hold | 91 mV | 77 mV | 72 mV | 106 mV |
+| largest voltage across a MIM, high / mid / low / bias / recharge blocks (V) | 8.35 / 5.00 / 1.81 / 2.31 / 1.81 | 7.91 / 4.75 / 1.72 / 2.39 / 1.72 | 7.92 / 4.75 / 1.71 / 2.07 / 1.72 | 8.79 / 5.25 / 1.90 / 2.21 / 1.90 |
+| last enable edge until out stays within 10 mV of rest | 0.96 us | 1.04 us | 0.96 us | 0.95 us |
+| ngspice transient points / analysis time | 51,112 / 1,864 s | 50,764 / 1,855 s | 49,958 / 1,445 s | 51,681 / 1,943 s |
 
-At tt the power bench books 121 uW of idle power. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
+The least sink and source cascode Vgs are read at the last period, when the element's motional current already moves out during the dead time before the mid switch turns on. The MIM figures are the largest voltage across any MIM of the block over the whole run; the kit's device documentation gives the MIM model's range as 0 to 5.0 V (MiM capacitor, spice model information), and the high coupler is beyond it (listed in `signoff/pending`). The analysis times are for eight runs at once on 8 cores.
+
+At tt the power bench books 121 uW of idle power, and the 5 kohm bleeder takes the average at 5 kHz from 0.226 to 0.236 mW. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
 
 ![Burst at tt](doc/burst_tt.png)
 
-The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of that run, which `make burst` repeats (high and low switches extracted).
+The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of that run, which `make burst` repeats (four blocks extracted, the bias generator as a schematic).
 
 ### Drawn blocks
 
@@ -120,20 +128,25 @@ Run the burst at the typical corner and draw its waveform (`build/burst_tt.png`)
 make burst
 ```
 
-Run the tests (pytest on the measurement code, then the layouts and `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest on the measurement code, then the layouts and `signoff run` on every configuration in `signoff/`, all configurations at once):
 
 ```
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves. CI runs `.ci/run`, which installs the packages and calls `make test`.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. On a clean clone `.ci/run` had run for 85 minutes of wall time on 8 cores, with every row measured and its planted faults still running, when this page was written. That is far over the 30 minutes aimed for, because a burst with four blocks extracted takes 24 to 33 minutes of ngspice analysis when eight run at once, against about 5 minutes with two blocks extracted.
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/zanthra.toml`, `signoff/high_switch.toml` and `signoff/low_switch.toml`. Every row of the specification is built and met at tt, slow and fast, and over the mismatch samples where it has them, with the two switches extracted. The four planted faults are caught: the low switch's clamp on its gate rail (thin-oxide row), the source MIM at a tenth of its size (HD2 row, -23.2 dBc at slow), a missing via array in the high switch (LVS) and the sequencer's dead time counted one clock short (sequencer bench). `.ci/run` took 1488 s of wall time on 8 cores on a clean clone of the revision that added the datasheet; the spec rows took 879 s of it and the planted faults 552 s.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in the clean-clone run that made these figures. In the same run every row of `signoff/zanthra.toml`, the specification's and the project's own, is met at tt, slow and fast, and over the mismatch samples where it has them, with the high, low and mid switches and the recharge shifter extracted. Its planted faults were still running when this page was written, so its verdict is not given here. Since the fault of the HD2 row and the charge goal are on the pending list, it can end `SIGNOFF OPEN` at best.
 
-`signoff/pending` lists what is still open, none of it a row of the specification, so it does not hold back the verdict: the one crossing that misses a row, the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model), and the two budgets of the architecture that are not met (entering skew and clamp-rail excursion, described below). At ff, -20 C and the highest rails the thin-oxide figure is 1.961 V against 1.95 V, set by a 71 mV overshoot of an enable pin above vdd at the start of the logic buffer's falling edge. It is not mended yet.
+`signoff/pending` lists what is still open:
+- the planted fault of the HD2 row (the source MIM at a tenth of its size) is no longer caught, because with the mid switch drawn the source switch stops conducting at slow and the model bench ends with an error there, while tt and fast meet the row;
+- the project's goal of at most 1.35 pC per transition is missed at fast by 1.352 pC;
+- the bias generator is drawn and signs off on its own, but the whole-pulser benches still simulate its schematic, and its well junctions are in no netlist yet;
+- the high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V;
+- three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser) and the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model).
 
-Known margins and open points are kept in `doc/design_notes.md`. The thin-oxide figure at fast is 1.949 V against 1.95 V, set by the kick that the logic edges couple onto the input pins of the drivers and of the recharge shifter's arm gate. The charge per transition at fast is 1.48 pC against 1.5 pC since the high switch was extracted. The entering skew misses its 0.5 ns budget at slow and -20 C and at fast. The clamp rails move 88 to 166 mV under the bench loads of the bias generator, against a 50 mV aim. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
+The other goals are met: every 1.8 V pair within 1.92 V in the burst and at start-up, and HD2 at or below -40 dBc at every corner. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
 
 The design review is kept in `doc/design_review.rst`, and the design failures met while building are in `doc/design_notes.md`.

@@ -39,8 +39,8 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 | vmid | supply | 4.75 to 5.25 V | mid rail, sources and sinks current |
 | vdd | supply | 1.71 to 1.89 V | drivers, recharge shifter input and bias reference |
 | vss | ground | 0 V | low rail and substrate |
-| high_on, mid_sink_on, mid_source_on, low_on | input | 1.8 V logic, active high | switch enables, from the sequencer |
-| recharge | input | 1.8 V logic, active high | charge transistors on (the default) |
+| high_on, mid_sink_on, mid_source_on, low_on | input | 1.8 V logic, active high | switch enables, from the sequencer; each through an RC of about 6 kohm and 20 to 55 fF (about 0.3 ns) |
+| recharge | input | 1.8 V logic, active high | charge transistors on (the default); through the same kind of RC |
 | out | output | 0 to 10.5 V | to the piezo element |
 
 The sequencer's own ports are below.
@@ -74,40 +74,54 @@ The sequencer's own ports are below.
 
 A burst starts when `start` rises. The sequencer drops `recharge` and, 200 ns later, turns on sink and source together for one mid segment. Then come the periods, each of four segments (high, mid after high, low, mid after low). Each segment starts by turning off the switch that held the previous level, and its own switch turns on one dead time later, so no two switches that would short a rail ever conduct together. The default setting is a 5 ns dead time, 70 ns high and low segments and 30 ns mid segments, which makes a 200 ns (5 MHz) period. After the last period sink and source stay on for a 3 us closing mid hold, while the motional current of the piezo decays. Then every enable falls, `recharge` rises one clock later, and the bleeder holds the output near vmid until the next burst. An abort takes the same closing hold.
 
-The level-shifted gates hold their charge while `recharge` is low. The recharge shifter keeps the charge transistors on whenever `recharge` is high, vdd is absent or the high and mid rails have not settled, so the shifted gates follow the rails during power-up.
+The level-shifted gates hold their charge while `recharge` is low. The recharge shifter keeps the charge transistors on whenever `recharge` is high, vdd is absent or the high and mid rails have not settled, so the shifted gates follow the rails during power-up. Its rail-good delay of about 20 us also covers vdd arriving last, so a gate is never armed while its driver is still rising.
+
+Between bursts a 5 kohm res_xhigh_po bleeder holds the output at vmid. Inside the mid switch's dead band (about 0.65 V either side of vmid) the element rings through the closing hold, and out comes within 10 mV of its rest about 1 us after the last enable edge. The benches drive every pin through the cell that the routed sequencer places at each output (sky130_fd_sc_hd__clkdlybuf4s15_1) and its routed port wire, with 10 fF estimated between the sequencer and the pulser.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on the revision that carries this page. Transistor figures come from ngspice with the high and low switches extracted from their layouts (Magic, capacitance only) and the mid switch, bias generator and recharge shifter from their schematics with estimated wire loads. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on the revision that carries this page. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
 
 | parameter | condition | min | typ | max | specification | source |
 |---|---|---|---|---|---|---|
-| output swing | four-period burst | 9.37 V | 9.87 V | 10.34 V | at least 8.5 V | burst, extracted |
+| output swing | four-period burst | 9.34 V | 9.83 V | 10.30 V | at least 8.5 V | burst, extracted |
 | plateaus that reach their level | four-period burst | 16 | 16 | 16 | 16 | burst, extracted |
-| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 5.76 ns | 5.76 ns | 7.93 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
-| charge from vdd per switch transition | level shifter included | 1.19 pC | 1.33 pC | 1.48 pC | at most 1.5 pC | burst, extracted |
-| largest 1.8 V device terminal pair | whole burst, tail included | 1.817 V | 1.876 V | 1.949 V | at most 1.95 V | burst, extracted |
-| the same, 8 mismatch samples | tt | 1.872 V | | 1.880 V | at most 1.95 V | burst, extracted |
-| largest g5v0d10v5 gate-source | whole burst | 2.18 V | 2.29 V | 2.38 V | at most 5.5 V | burst, extracted |
-| largest g5v0d10v5 drain-source | whole burst | 8.22 V | 8.65 V | 9.10 V | at most 10.5 V | burst, extracted |
-| level-shifter gate droop | 20 us after a recharge, 85 C | 0.22 mV | 0.22 mV | 0.93 mV | at most 0.1 V | droop, extracted |
-| average power, all rails | 5 kHz bursts, tt | | 0.226 mW | | at most 0.4 mW | power, extracted |
-| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, every order, recharge low and high | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
-| largest g5v0d10v5 gate-source during power-up | the same | 3.05 V | 3.09 V | 3.10 V | at most 5.5 V | startup, extracted |
-| bias settling after the last rail | within 50 mV | 33.4 us | 41.2 us | 50.8 us | at most 100 us | startup, extracted |
-| HD2 of the four-period burst | rectangular window, untrimmed | -53.5 dBc | -53.5 dBc | -45.1 dBc | at most -26 dBc | model |
-| the same, 8 mismatch samples | tt | -65.2 dBc | | -51.1 dBc | at most -26 dBc | model |
-| model HD2 against the transistor burst | tt | | 0.45 dB | | at most 3 dB | agreement, model and extracted |
-| mid plateau distance from vmid (stretch) | four-period burst | 0.46 V | 0.54 V | 0.61 V | at most 0.7 V | burst, extracted |
+| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 6.16 ns | 6.16 ns | 8.54 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
+| charge from vdd per switch transition | level shifter included | 1.05 pC | 1.18 pC | 1.35 pC | at most 1.5 pC | burst, extracted |
+| largest 1.8 V device terminal pair | whole burst, tail included | 1.723 V | 1.810 V | 1.898 V | at most 1.95 V | burst, extracted |
+| the same, 8 mismatch samples | tt | 1.808 V | | 1.810 V | at most 1.95 V | burst, extracted |
+| the same at ff, -20 C, 1.89 V, 10.5 V, 5.25 V | whole burst | | | 1.900 V | at most 1.95 V (project) | burst, extracted |
+| largest g5v0d10v5 gate-source | whole burst | 2.17 V | 2.29 V | 2.37 V | at most 5.5 V | burst, extracted |
+| largest g5v0d10v5 drain-source | whole burst | 8.21 V | 8.64 V | 9.09 V | at most 10.5 V | burst, extracted |
+| largest voltage across a MIM | whole burst, high coupler | 7.91 V | 8.35 V | 8.79 V | kit documentation 0 to 5.0 V (not met) | burst, extracted |
+| idle output less vmid | operating point before the burst | -5.9 mV | -5.9 mV | 9.7 mV | within 50 mV (project) | burst, extracted |
+| the same, 8 mismatch samples | tt | -6.4 mV | | -4.8 mV | within 50 mV (project) | burst, extracted |
+| out from its idle level 2 us after the release | | 2.3 mV | 2.5 mV | 2.6 mV | at most 10 mV (project) | burst, extracted |
+| last enable edge until out stays within 10 mV of rest | | 0.95 us | 0.96 us | 1.04 us | | burst, extracted |
+| level-shifter gate droop | 20 us after a recharge, 85 C | 0.82 mV | 0.82 mV | 2.39 mV | at most 0.1 V | droop, extracted |
+| average power, all rails | 5 kHz bursts, tt | | 0.236 mW | | at most 0.4 mW | power, extracted |
+| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, each rail first and last, recharge low and high | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
+| largest g5v0d10v5 gate-source during power-up | the same | 3.02 V | 3.06 V | 3.08 V | at most 5.5 V | startup, extracted |
+| bias settling after the last rail | within 50 mV | 33.6 us | 42.4 us | 58.7 us | at most 100 us | startup, extracted |
+| bias rails from their designed operating point | end of every order | 1.9 mV | 1.9 mV | 30.8 mV | at most 50 mV (project) | startup, extracted |
+| voltage across the reference resistor (I1 R0) | end of every order | 0.341 V | 0.354 V | 0.365 V | at least 0.2 V (project) | startup, extracted |
+| HD2 of the four-period burst | rectangular window, untrimmed | -53.70 dBc | -50.45 dBc | -43.85 dBc | at most -26 dBc | model |
+| the same, 8 mismatch samples | tt | -56.43 dBc | | -46.09 dBc | at most -26 dBc | model |
+| model HD2 against the transistor burst | tt | | 2.96 dB | | at most 3 dB | agreement, model and extracted |
+| mid plateau distance from vmid (stretch) | four-period burst | 0.45 V | 0.53 V | 0.60 V | at most 0.7 V | burst, extracted |
 | sequencer testbench failures | every setting, aborts, restarts | | 0 | | 0 | sequencer, RTL in Icarus |
 | unknown sequencer outputs after reset | reset at eight moments | | 0 | | 0 | sequencer, RTL in Icarus |
 | worst slack at slow | 200 MHz, 5% derate | | 0.217 ns | | at least 0 | flow, routed on sky130hd |
 | worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
 | routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
 
-"Extracted" means the high and low switches from their layouts, with the other blocks as schematics. At slow the edge runs at -20 C (6.23 ns) and at 85 C (7.93 ns), the two temperatures that the specification names. The power row is set at the typical corner only. The model's HD2 at the three corners is -53.5 dBc (tt), -45.1 dBc (slow) and -45.7 dBc (fast). The same burst runs that drew the curves below give -53.9, -45.3 and -45.5 dBc from the transistor output, computed in the same window, so the model agrees within 0.5 dB at all three corners, though the specification compares them at tt only.
+"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
 
-At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal, and the model gives -26.5 to -28.3 dBc with the default 70 ns high and low segments. Shorter segments miss the row there. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`.
+HD2 is taken over a rectangular window of exactly four periods (800 ns) that starts at the first sink-off edge, the start of the first high segment, after the 30 ns opening mid segment. Windows started a few ns either side of it give figures several dB apart on the transistor waveform, so the window belongs with the figure.
+
+The largest voltage across a MIM is that of the high coupler, which holds vhigh less the driver level. The kit's device documentation gives the MIM model's range as 0 to 5.0 V across the plates (MiM capacitor, spice model information). The technique of the specification, one MIM per shifted gate driven from the vdd domain, needs this, and no series pair of the two MIM layers brings both dielectrics under 5.0 V at 10.5 V. The sink and source couplers hold vmid, up to 5.25 V at fast. This is listed as open.
+
+At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal. At an earlier revision (high and low switches extracted, 624 um inputs) the model gave -26.5 to -28.3 dBc there with the default 70 ns high and low segments, and shorter segments missed the row. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`, and it was not run again on this revision.
 
 ## Curves
 
@@ -119,7 +133,7 @@ At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the
 
 ![Start-up](datasheet_startup.png)
 
-The curves are drawn by `scripts/plot_datasheet.py` from the rawfiles of `make plots`, which runs the burst at tt, slow (-20 C) and fast (85 C) and start-up at tt, with the high and low switches extracted. The edges are those of the fourth period, each aligned to the 50% point of the enable that makes it.
+The curves are drawn by `scripts/plot_datasheet.py` from the rawfiles of `make plots`, which runs the burst at tt, slow (-20 C) and fast (85 C) and start-up at tt. The curves on this page were drawn from the rawfiles of the sign-off run of this revision, which runs the same benches at the same corners, with the four drawn blocks extracted and the bias generator as a schematic. The edges are those of the fourth period, each aligned to the 50% point of the enable that makes it.
 
 ## Sequencer
 
@@ -170,9 +184,11 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 
 | figure | value | target | run | cause |
 |---|---|---|---|---|
-| largest 1.8 V terminal pair at ff, -20 C, 1.89 V, vhigh 10.5 V, vmid 5.25 V | 1.961 V | at most 1.95 V | `make crossings`, schematic | an enable pin overshoots vdd by 71 mV for about 30 ps at the start of the logic buffer's falling edge |
-| entering skew (high rise less low fall, 50% delay) | 0.73 ns at slow, -20 C, and -0.57 ns at fast | within 0.5 ns (architecture budget) | burst, extracted | the PMOS input gate swings only about 0.95 vdd, so its current does not track temperature as the NMOS path does |
-| clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic | the class-A bias followers run in subthreshold |
-| HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model | the unequal excursions weigh more in shorter segments |
+| charge per transition (goal of the project) | 1.352 pC at fast | at most 1.35 pC | burst, extracted | the 528 um input pfet's gate node swung through the MIM |
+| largest voltage across a MIM | 8.8 V at fast (high coupler) | kit documentation: 0 to 5.0 V | burst, extracted | one MIM per shifted gate holds vhigh less the driver level, as the technique of the specification needs |
+| entering skew (high rise less low fall, 50% delay) | 0.92 ns at slow, -20 C | within 0.5 ns (architecture budget) | burst, extracted | the PMOS input gate swings only about 0.95 vdd, so its current does not track temperature as the NMOS path does |
+| clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic, earlier revision | the class-A bias followers run in subthreshold |
+| clamp offset in the pulser | 1.401 V (clamp_low, fast) | 1.2 to 1.35 V (architecture budget) | startup, extracted | the off switches' leakage loads the class-A followers |
+| HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model, earlier revision | the unequal excursions weigh more in shorter segments |
 
-The skew and clamp-rail figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner.
+The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) is no longer caught, since the model bench cannot fit a source switch that no longer conducts at slow.

@@ -45,7 +45,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Logic overshoot at the enable pins.** The benches drove the pins through a hand-made two-inverter buffer with 100 ohm, whose gate-drain overlap kicked each pin about 60 to 70 mV above vdd at the start of a falling edge. At ff, -20 C and the highest rails the sink and low drivers' first stages saw 1.961 and 1.955 V. Every bench now drives the pins through the cell that the routed sequencer places at each output (sky130_fd_sc_hd__clkdlybuf4s15_1, from the kit's netlist) with the routed port wire from the flow's extraction and a 10 fF estimate for the wiring between the blocks. Each logic input of the IP also has an RC of about 6 kohm and 20 to 55 fF ahead of its first stage (about 0.3 ns), so an overshoot of the pin does not reach a thin gate. The burst at ff, -20 C (schematic) now gives 1.902 V.
 
 - **Switches too weak.** The first cut was sized for 35 mA at tt with 1 V of overdrive, but the overdrive at slow is Vc less the replica margin and the input drop, about 0.55 to 0.7 V. The high rise took 14.6 ns at slow and -20 C and 18.3 ns at slow and 85 C with the real bias. The PMOS cascodes went from 600 to 1200 um, the NMOS cascodes from 300 to 500 um, the input pfets from 240 to 624 um and the input nfets from 96 to 162 um, with the MIM couplers at 7.4 pF and the blocking diodes scaled with their cascodes. Each switch now peaks at 31.6 to 35.8 mA at slow and 85 C, and the slowest edge is 7.8 ns.
-- **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way.
+- **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way. With the 528 um high input and the sequencer's output cells, the sign-off burst gives 0.92 ns at slow and -20 C, 0.48 ns at tt and -0.21 ns at fast.
 - **Enable pin overshoot at fast and cold (open).** At ff, -20 C, 1.89 V and the highest rails (`make crossings`, fast_cold_high) the sink and low drivers' first-stage nfets see 1.961 and 1.955 V. The enable pin goes 71 mV above vdd for about 30 ps at the start of its falling edge, while the first stage's output is still at 0 V. The bump comes from the gate-drain coupling of the logic buffer's output stage, and the small first stage loads the pin too lightly to absorb it. Extra pin capacitance would filter it but would move charge onto the logic's supply, so nothing is changed yet and the case is listed as pending.
 - **Enable edges kick the driver's first stage above vdd.** The enable edge couples through the first stage of each driver and pushed the sink driver's first-stage output to 1.951 V at ff. A stronger first stage made it worse (1.97 V), because its coupling grows with it. A larger second stage loads that node and brought it to 1.925 V. The low driver reached 1.948 V and has 50 fF of MIM on its first-stage output instead, so its delay is kept.
 - **Arm gate of the recharge shifter.** When `recharge` rose at the end of the burst, arm_stack went to 2.028 V at ff (vdd + 0.14 V) through the gate overlap of the series pfet, and off_enable to 1.98 V. Both nodes now carry 0.13 pF of MIM to their own rails.
@@ -60,6 +60,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - **Resistor bars cost simulation time.** Each res_xhigh_po bar is a behavioural resistor in the kit's model. The first drawing of the recharge shifter split its resistors into 208 bars of at most 45 um, and the tt burst with it extracted ran over 18 minutes against about 5 with its schematic. The bars now run up to 120 um (86 bars). The mid switch, whose wide devices extract finger by finger, alone takes the burst from about 280 s to 660 s of analysis time.
 - **Step bench start levels.** With the 5 kohm bleeder the mid switch's sink step, started from vhigh by an initial condition only, had decayed toward vmid before the enable. Each step now holds out at its starting level through a switch that opens one 5 ns dead time before the enable, as the high and low switches would.
+- **Diode figures lost with extraction.** The burst named the two blocking diodes by their schematic instances (xmsd, xmod). The extracted mid switch numbers its devices, so those two figures are no longer printed. The thick-oxide rows still cover both diodes, since they read every g5v0d10v5 device of the pulser.
 - **Via stacks.** The shared drawing module's via stack left 0.04 um of met3 around via2 and 0.06 um of met4 around via3, under the kit's 0.065 um. Both margins are now 0.065 um.
 
 - **Well junctions in the drawn block.** Magic extracts no well diodes, so the clamp p-well and deep n-well junctions of the high switch could not stay in its schematic, which must match the layout. They moved to the pulser netlist as `high_switch_wells`, with the drawn areas (p-well 6.5 um2 and 10.2 um, deep n-well 21.25 um2 and 18.44 um) in place of the estimates (25 and 64 um2).
@@ -67,9 +68,15 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Charge per transition at fast.** With both switches extracted the burst at fast draws 1.48 pC per transition against 1.27 pC on the schematic and the 1.5 pC limit (`signoff sim ... burst --corner fast`). The 318 fF that Magic lists from the drive plate to the gate is its metal4-over-metal3 overlap counted over the capacitor, in parallel with the device, and it accounts for only about 11 fC of the rise. The gate-side parasitics carry the rest: 61.5 fF from the metal3 plate to vss and 39.9 fF from the gate strap over the vhigh n-well, which the driver must also swing through the MIM. The margin is thin and is listed as such.
 - **Charge per transition at fast, with the sequencer's output cell.** With the mid switch and recharge shifter extracted and the pins driven through the sequencer's own output cell and the input RC, the burst at fast drew 1.52 pC when the high switch turned off and 1.51 pC when the source switch did, against the 1.5 pC row (`signoff sim signoff/zanthra.toml burst --corner fast`, four blocks extracted). On the schematic the input RC alone adds 0.023 pC (1.308 against 1.285 pC), since each of these drivers is one inverter that then sees a slower input edge. The charge is mostly the gate node of the 624 um input pfet swung through the MIM, so both input pfets are now 528 um (88 fingers), which the edge rows can afford.
 
+## Planted faults
+
+- **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stays in, listed as not caught in signoff/pending.
+
 ## Model
 
 - **Turn-on delay fitted against the idle level.** The first model started the output at vmid, while the transistor burst starts from the idle level, 4.76 V at tt (see the idle output above). The fit of the turn-on delays to the edges bench then moved the high switch's delay from 0.30 ns (as measured with the output held) to 0.59 ns to make up for the missing 0.24 V, and that error returned in every later period. The model's HD2 at tt was -48.8 dBc against -53.9 dBc from the transistor burst (`signoff sim signoff/zanthra.toml agreement --corner tt`), 5.1 dB apart. The edges bench now also reads the idle level before the opening edge and the model starts from it. The fitted delays are then within 0.04 ns of the held-output ones and the agreement is 0.45 dB.
+
+- **Agreement margin.** With out idling at vmid the burst's second harmonic fell to about -53 dBc at tt, where a small difference in dB is a small difference in volts. The sign-off run gives -50.45 dBc from the model against -53.40 dBc from the transistors, 2.96 dB against the 3 dB row (0.45 dB before, with the 200 kohm bleeder). The model has no bleeder in its load, which is the first thing to add if the margin is to grow.
 
 ## Sequencer and flow
 
