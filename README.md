@@ -138,7 +138,7 @@ make test
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in the clean-clone run that made these figures. In the same run every row of `signoff/zanthra.toml`, the specification's and the project's own, is met at tt, slow and fast, and over the mismatch samples where it has them, with the high, low and mid switches and the recharge shifter extracted. Its planted faults were still running when this page was written, so its verdict is not given here. Since the fault of the HD2 row and the charge goal are on the pending list, it can end `SIGNOFF OPEN` at best.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in the clean-clone run that made these figures. In the same run every row of `signoff/zanthra.toml`, the specification's and the project's own, is met at tt, slow and fast, and over the mismatch samples where it has them, with the high, low and mid switches and the recharge shifter extracted. Its planted faults were still running when this page was written, so its verdict is not given here. The goals check of that run stopped with an error, because the goals named the benches' figures (burst.charge_pc) where signoff reads the rows' worst figures (spec.charge); they now name the rows' figures, and this correction has not been through a full run. Since the fault of the HD2 row and the charge goal are on the pending list, it can end `SIGNOFF OPEN` at best.
 
 `signoff/pending` lists what is still open:
 - the planted fault of the HD2 row (the source MIM at a tenth of its size) is no longer caught, because with the mid switch drawn the source switch stops conducting at slow and the model bench ends with an error there, while tt and fast meet the row;
