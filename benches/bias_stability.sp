@@ -20,12 +20,25 @@ save xpbh.pbh xpbq.pbq xnbm.nbm
 tran 5n 60u 0 20n
 let worst = 90
 foreach bus pbh pbq nbm
+  * A failed meas keeps the value of the bus before, so each is reset to a value that fails below.
+  let kick_base = 1e3
+  let kick_high = -1e3
+  let kick_low = 1e3
   meas tran kick_base AVG v(x{$bus}.{$bus}) from=1.5u to=2u
   let kick = v(x{$bus}.{$bus}) - kick_base
   meas tran kick_high MAX kick from=2u to=60u
   meas tran kick_low MIN kick from=2u to=60u
   * The first extremum is the larger, and the opposite one after it stands for the overshoot of a second-order step.
+  if kick_base > 100 or kick_high < -100 or kick_low > 100
+    echo "ERROR: a measure on $bus failed"
+    quit 1
+  end
   let first = max(abs(kick_high), abs(kick_low))
+  * 20 fC moves every bus by 0.5 to 1.5 mV, so a bus that hardly moves was never kicked
+  if first < 1e-4
+    echo "ERROR: the $bus bus did not move with its kick"
+    quit 1
+  end
   let second = max(min(abs(kick_high), abs(kick_low)), 1e-4 * first)
   let decrement = ln(first / second)
   let zeta = decrement / sqrt(pi * pi + decrement * decrement)

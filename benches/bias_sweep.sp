@@ -22,6 +22,19 @@ foreach rail vhigh vmid vdd
     dc VDD 0 1.89 0.01
   end
 
+  * the sweep must reach its top, with the reference running there
+  let last = length(v($rail)) - 1
+  let top = v($rail)[last]
+  let reference = v(xb.s1)[last]
+  if top < 1.885
+    echo "ERROR: the $rail sweep stopped at $&top V"
+    quit 1
+  end
+  if reference < 0.2
+    echo "ERROR: the reference is off at the top of the $rail sweep"
+    quit 1
+  end
+
   * thick-oxide gate-source and thin-oxide terminal pairs
   * Taken from node voltages after the sweep. Behavioural sources reading the same nodes moved the DC solution of
   * the start-up node sx by 46 mV at slow.
