@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots layout_plots
+.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots layout_plots five_leaves
 
 all: rtl layout
 
@@ -51,6 +51,12 @@ test: rtl layout unit
 
 clean:
 	rm -rf build
+
+# FIVE LEAVES EXTRACTED
+# Outside CI. The burst and start-up with the bias generator extracted as well, at every corner of their rows.
+five_leaves: rtl layout
+	signoff sim offline/five_leaves.toml burst startup --corner tt,slow,fast --samples 0 -j 6 --out build/five_leaves \
+	    > build/five_leaves.log 2>&1; echo "exit status $$?" >> build/five_leaves.log
 
 # CROSSINGS
 # Outside CI. A run that fails is recorded in its log with the exit status, and the make goes on.

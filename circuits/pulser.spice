@@ -12,6 +12,10 @@ xmid_wells clamp_source out xmid.source_cascode vmid vss mid_switch_wells
 
 * BIAS AND RECHARGE
 xbias clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh vmid vdd vss cascode_bias
+xbias_wells clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh vmid vdd vss
++ xbias.vhs xbias.vmd xbias.nbm xbias.kh xbias.ks xbias.km2 xbias.kmq xbias.kh1 xbias.kh2 xbias.kh3
++ xbias.ko1 xbias.ko2 xbias.ko3 xbias.as xbias.cs xbias.al xbias.cl xbias.kl1 xbias.kl4 xbias.ks1 xbias.ks3
++ xbias.pbh xbias.pbm xbias.pbs xbias.pbq xbias.ah xbias.ao xbias.ch xbias.co cascode_bias_wells
 xrecharge recharge charge_high_n charge_sink charge_source_n vhigh vmid vdd vss recharge_shifter
 xrecharge_wells xrecharge.on_feed xrecharge.sink_feed vmid vss recharge_shifter_wells
 
@@ -79,3 +83,64 @@ Xon_block_well vss on_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=37.3
 Xsink_block_well vss sink_feed sky130_fd_pr__model__parasitic__diode_ps2dn area=37.31 perim=24.54
 Xwell_substrate vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=147.75 perim=51.64
 .ends recharge_shifter_wells
+
+* WELL JUNCTIONS OF THE BIAS GENERATOR
+* As for the high switch, from the drawn deep n-wells and n-wells, each to the substrate. A p-well
+* pocket shares its net with the deep n-well below it, so only the deep n-well's junction remains.
+.subckt cascode_bias_wells clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source
++ gate_source vhigh vmid vdd vss vhs vmd nbm kh ks km2 kmq kh1 kh2 kh3 ko1 ko2 ko3 as cs al cl
++ kl1 kl4 ks1 ks3 pbh pbm pbs pbq ah ao ch co
+
+* The combined models hold no junction of a plain n-well to the substrate by that name, so nw_psub
+* below takes the kit's n-well to p-well parameters (sw_nw_pw_cj), without rs as in pw_dnw.
+.model nw_psub d level=3 tlevc=1 cj={sw_nw_pw_cj*1e-12} mj=0.4509 pb=0.5348
++ cjsw={5.822e-10*1e-6*sw_func_nw_pw_cj} mjsw=0.2433 php=0.5348 cta=0.00165 ctp=0.0008
++ tpb=0.0022563 tphp=0.00165 js=4.21e-18 jsw=4.94e-18 n=1.0791 ik={2.08e-9/1e-12}
++ bv={16.848/sw_func_nw_pw_cj} ibv=0.00106 eg=1.17 xti=5.2 tref=30 gap1=0.000473 gap2=1110
+
+* deep n-wells of the p-well pockets
+Xvmid_pocket vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=24630.0 perim=2011.6
+Xclamp_low_pocket vss clamp_low sky130_fd_pr__model__parasitic__diode_ps2dn area=1692.7 perim=182.9
+Xclamp_sink_pocket vss clamp_sink sky130_fd_pr__model__parasitic__diode_ps2dn area=1692.7 perim=182.9
+Xgate_low_pocket vss gate_low sky130_fd_pr__model__parasitic__diode_ps2dn area=919.9 perim=122.9
+Xgate_sink_pocket vss gate_sink sky130_fd_pr__model__parasitic__diode_ps2dn area=919.9 perim=122.9
+Xkh2_pocket vss kh2 sky130_fd_pr__model__parasitic__diode_ps2dn area=529.6 perim=92.6
+Xko2_pocket vss ko2 sky130_fd_pr__model__parasitic__diode_ps2dn area=529.6 perim=92.6
+Xkh_pocket vss kh sky130_fd_pr__model__parasitic__diode_ps2dn area=452.4 perim=86.6
+Xks_pocket vss ks sky130_fd_pr__model__parasitic__diode_ps2dn area=452.4 perim=86.6
+Xkm2_pocket vss km2 sky130_fd_pr__model__parasitic__diode_ps2dn area=452.4 perim=86.6
+Xkmq_pocket vss kmq sky130_fd_pr__model__parasitic__diode_ps2dn area=452.4 perim=86.6
+Xal_pocket vss al sky130_fd_pr__model__parasitic__diode_ps2dn area=301.7 perim=74.9
+Xas_pocket vss as sky130_fd_pr__model__parasitic__diode_ps2dn area=301.7 perim=74.9
+Xcl_pocket vss cl sky130_fd_pr__model__parasitic__diode_ps2dn area=301.7 perim=74.9
+Xcs_pocket vss cs sky130_fd_pr__model__parasitic__diode_ps2dn area=301.7 perim=74.9
+Xkh1_pocket vss kh1 sky130_fd_pr__model__parasitic__diode_ps2dn area=297.8 perim=74.6
+Xkh3_pocket vss kh3 sky130_fd_pr__model__parasitic__diode_ps2dn area=297.8 perim=74.6
+Xko1_pocket vss ko1 sky130_fd_pr__model__parasitic__diode_ps2dn area=297.8 perim=74.6
+Xko3_pocket vss ko3 sky130_fd_pr__model__parasitic__diode_ps2dn area=297.8 perim=74.6
+Xnbm_pocket vss nbm sky130_fd_pr__model__parasitic__diode_ps2dn area=185.7 perim=65.9
+Xvhigh_pocket vss vhigh sky130_fd_pr__model__parasitic__diode_ps2dn area=172.9 perim=64.9
+Xvmd_pocket vss vmd sky130_fd_pr__model__parasitic__diode_ps2dn area=172.9 perim=64.9
+
+* n-wells of the pfets
+Dvmid_well vss vmid nw_psub area=16734.6 pj=1507.0
+Dvhigh_well vss vhigh nw_psub area=14353.9 pj=1258.7
+Dvhs_well vss vhs nw_psub area=1771.4 pj=286.0
+Dclamp_high_well vss clamp_high nw_psub area=783.3 pj=113.5
+Dclamp_source_well vss clamp_source nw_psub area=783.3 pj=113.5
+Dkl4_well vss kl4 nw_psub area=535.0 pj=105.5
+Dks3_well vss ks3 nw_psub area=535.0 pj=105.5
+Dvdd_well vss vdd nw_psub area=441.1 pj=118.8
+Dgate_high_well vss gate_high nw_psub area=427.8 pj=83.5
+Dgate_source_well vss gate_source nw_psub area=427.8 pj=83.5
+Dpbh_well vss pbh nw_psub area=417.1 pj=82.6
+Dpbm_well vss pbm nw_psub area=411.7 pj=87.5
+Dpbs_well vss pbs nw_psub area=411.7 pj=87.5
+Dkl1_well vss kl1 nw_psub area=288.4 pj=69.5
+Dks1_well vss ks1 nw_psub area=288.4 pj=69.5
+Dah_well vss ah nw_psub area=107.8 pj=56.5
+Dao_well vss ao nw_psub area=107.8 pj=56.5
+Dch_well vss ch nw_psub area=107.8 pj=56.5
+Dco_well vss co nw_psub area=107.8 pj=56.5
+Dpbq_well vss pbq nw_psub area=107.8 pj=56.5
+.ends cascode_bias_wells
