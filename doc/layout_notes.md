@@ -87,4 +87,19 @@ Metal that carries switch current: out and source_cascode run in 2.2 um met2 col
 | MIM share | 21% |
 | wiring | 2,186 fF |
 
-A mid-switch step never settles exactly at vmid, because the conducting blocking diode leaves out a junction drop short of it (5.43 to 5.79 V after the sink step, 4.07 to 4.71 V after the source step). The step bench (`benches/mid_switch_step.sp`) therefore takes each step between the level just before the enable and the level 40 to 45 ns after it, and fails if that level is more than 1 V from vmid. Out is held at its starting level through a switch that opens one 5 ns dead time before the enable. No wire-resistance run of the mid switch or the recharge shifter was made.
+A mid-switch step never settles exactly at vmid, because the conducting blocking diode leaves out a junction drop short of it (5.43 to 5.79 V after the sink step, 4.07 to 4.71 V after the source step). The step bench (`benches/mid_switch_step.sp`) therefore takes each step between the level just before the enable and the level 40 to 45 ns after it, and fails if that level is more than 1 V from vmid. Out is held at its starting level through a switch that opens one 5 ns dead time before the enable.
+
+The mid switch and the recharge shifter were run the same way (build/mid_switch_rc.toml and build/recharge_shifter_rc.toml, `signoff run`, on the revision that added the bias generator's well junctions). Each figure is from the extracted layout.
+
+| run | tt | slow | fast |
+|---|---|---|---|
+| mid switch sink edge, capacitance only (ns) | 4.26 | 4.11 | 4.93 |
+| mid switch sink edge, with wire resistance (ns) | 6.19 | no value | 6.90 |
+| mid switch source edge, capacitance only (ns) | 5.01 | 5.33 | 5.07 |
+| mid switch source edge, with wire resistance (ns) | 6.56 | no value | 6.64 |
+| recharge shifter 1.8 V pair, with wire resistance (V) | 1.801 | 1.711 | 1.890 |
+| recharge shifter least charge drive, with wire resistance (V) | 1.330 | 1.417 | 1.243 |
+
+Wire resistance slows the mid switch's edges by 30 to 45%, far more than the other switches'. Where that resistance sits was not traced and nothing was changed, and every edge that was measured stays inside the 15 ns row. At slow the signoff run gave no value: its operating point failed (gmin and source stepping both failed under the compatibility mode that signoff selects), the transient operating point left both switches off, and the bench stopped because out never came within 1 V of vmid. The same deck run straight in ngspice, without the compatibility mode, found the operating point and gave 6.02 ns (sink) and 6.96 ns (source). The recharge shifter's figures moved by under 1 mV from the capacitance-only run.
+
+The bias generator's run with wire resistance (build/cascode_bias_rc.toml) did not finish: every bench passed its 30 minute time-out while other simulations held every core, so it has no figures.
