@@ -25,6 +25,10 @@ xlow low_on clamp_low gate_low out vdd_low 0 low_switch
 xmid mid_sink_on mid_source_on charge_sink charge_source_n clamp_sink gate_sink clamp_source gate_source out vmid_mid vdd_mid 0 mid_switch
 xmid_wells clamp_source out xmid.source_cascode vmid_mid 0 mid_switch_wells
 xbias clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh_bias vmid_bias vdd_bias 0 cascode_bias
+xbias_wells clamp_high gate_high clamp_low gate_low clamp_sink gate_sink clamp_source gate_source vhigh_bias vmid_bias vdd_bias 0
++ xbias.vhs xbias.vmd xbias.nbm xbias.kh xbias.ks xbias.km2 xbias.kmq xbias.kh1 xbias.kh2 xbias.kh3
++ xbias.ko1 xbias.ko2 xbias.ko3 xbias.as xbias.cs xbias.al xbias.cl xbias.kl1 xbias.kl4 xbias.ks1 xbias.ks3
++ xbias.pbh xbias.pbm xbias.pbs xbias.pbq xbias.ah xbias.ao xbias.ch xbias.co cascode_bias_wells
 xrecharge recharge charge_high_n charge_sink charge_source_n vhigh_recharge vmid_recharge vdd_recharge 0 recharge_shifter
 xrecharge_wells xrecharge.on_feed xrecharge.sink_feed vmid_recharge 0 recharge_shifter_wells
 XRBL out vmid_bleeder 0 sky130_fd_pr__res_xhigh_po W=5.73 L=14

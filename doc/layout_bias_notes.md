@@ -63,7 +63,7 @@ The three rows are on the extracted block, from `signoff run signoff/cascode_bia
 
 ## Wells outside the extraction
 
-Magic extracts no well junctions, so they are in `cascode_bias_wells` in the pulser netlist, beside the block, with the areas below (measured from the GDS with klayout.db). Each deep n-well joins vss to its own net through the kit's ps2dn junction. Each n-well joins vss to its net through `nw_psub`, which takes the kit's n-well to p-well parameters, since the combined models hold no n-well to substrate junction by that name. A p-well pocket shares its net with the deep n-well below it, so it adds no junction of its own.
+Magic extracts no well junctions, so they are in `cascode_bias_wells` in the pulser netlist, beside the block, with the areas below (measured from the GDS with klayout.db). Each deep n-well joins vss to its own net through the kit's ps2dn junction. Each n-well joins vss to its net through `nw_psub`, which takes the kit's n-well to p-well parameters, since the combined models hold no n-well to substrate junction by that name. A p-well pocket shares its net with the deep n-well below it, so it adds no junction of its own. The power bench carries the same instance in its copy of the pulser. The bias generator's own benches and the switches' step benches place cascode_bias without these junctions.
 
 | deep n-well | area (um2) | perimeter (um) |
 |---|---|---|
