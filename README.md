@@ -89,7 +89,24 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 ### Drawn blocks
 
-All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic: with it extracted as well, a burst would take well over the time-outs of CI, so this is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
+All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each run alone, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
+
+`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner C --samples 0`, one corner at a time. The tt burst came from the same command on an earlier copy of that configuration, before the bias generator's well junctions were added to the netlist.
+
+| figure (bench), five leaves extracted | limit | tt | slow | fast |
+|---|---|---|---|---|
+| output swing (burst) | at least 8.5 V | 9.83 V | | |
+| slowest 10 to 90% edge (burst) | at most 15 ns | 6.14 ns | | |
+| charge per switch transition (burst) | at most 1.5 pC | 1.18 pC | | |
+| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.809 V | | |
+| idle output less vmid (burst, project) | within 50 mV | -5.9 mV | | |
+| largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V |
+| largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V |
+| bias settling after the last rail (startup) | at most 100 us | 44.5 us | 64.0 us | 34.9 us |
+| bias rails from their designed operating point (startup, project) | at most 50 mV | 2.2 mV | 30.7 mV | 3.0 mV |
+| voltage across the reference resistor (startup, project) | at least 0.2 V | 0.355 V | 0.341 V | 0.365 V |
+
+The tt burst met every row of the burst at tt. The start-up runs include the junctions. The bursts at tt, slow and fast with the junctions were started beside other simulations on every core, and each ran past the bench's 45 minute time-out, so they have no figures.
 
 Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. The MIM share is the footprint of both MIM layers over the block's area. Wiring capacitance, DRC, LVS and the rows come from `signoff run signoff/BLOCK.toml` on this revision.
 
