@@ -27,7 +27,7 @@ Zanthra is a three-level transmit pulser IP on SKY130 for a wearable ultrasound 
 | high_switch | driver, 7.4 pF MIM, charge pfet, 528 um input pfet, clamp, 1200 um cascode | drawn, extracted |
 | low_switch | two-stage driver, 162 um input nfet, clamp, 500 um cascode | drawn, extracted |
 | mid_switch | sink and source branches, each with level shifter, input device, clamp, cascode and gate-shorted blocking diode | drawn, extracted |
-| cascode_bias | clamp and gate rails of the four switches, power-up clamps, compensated helper loops | drawn and extracted on its own; schematic in the whole-pulser benches |
+| cascode_bias | clamp and gate rails of the four switches, power-up clamps, compensated helper loops | drawn and extracted on its own; schematic with its drawn well junctions in the whole-pulser benches |
 | recharge_shifter | charge-gate shifter with rail-good sense | drawn, extracted |
 | tx_sequencer | burst sequencer, 200 MHz | RTL, routed on sky130hd |
 
@@ -174,8 +174,8 @@ Every block is drawn by its own script in `layout/`, and the figures come from `
 - Reverse recovery of the blocking diodes. The PDK's junction model has no transit time.
 - Substrate currents, including the vertical bipolar paths of the wells. ngspice does not show them.
 - The noise of the clocked circuit. ngspice has no periodic noise analysis and its devices are silent in transient, and no estimate from `.noise` has been made.
-- The bias generator after extraction inside the whole pulser. It is extracted and simulated only in its own configuration.
-- Wire resistance, except in the single runs of the high and low switches' step benches recorded in doc/layout_notes.md.
+- The bias generator after extraction inside the whole pulser's sign-off run. Its drawn well junctions are in the pulser netlist, and outside CI the pulser's start-up with all five leaves extracted was run at tt, slow and fast and its burst at tt (README, drawn blocks).
+- Wire resistance, except in the single runs of the high, low and mid switches' step benches and the recharge shifter's ramp recorded in doc/layout_notes.md. The bias generator's run with wire resistance did not finish.
 - The model's HD2 has been compared with the transistors at tt only.
 
 ## Unmet figures
