@@ -68,11 +68,11 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Charge per transition at fast.** With both switches extracted the burst at fast draws 1.48 pC per transition against 1.27 pC on the schematic and the 1.5 pC limit (`signoff sim ... burst --corner fast`). The 318 fF that Magic lists from the drive plate to the gate is its metal4-over-metal3 overlap counted over the capacitor, in parallel with the device, and it accounts for only about 11 fC of the rise. The gate-side parasitics carry the rest: 61.5 fF from the metal3 plate to vss and 39.9 fF from the gate strap over the vhigh n-well, which the driver must also swing through the MIM. The margin is thin and is listed as such.
 - **Charge per transition at fast, with the sequencer's output cell.** With the mid switch and recharge shifter extracted and the pins driven through the sequencer's own output cell and the input RC, the burst at fast drew 1.52 pC when the high switch turned off and 1.51 pC when the source switch did, against the 1.5 pC row (`signoff sim signoff/zanthra.toml burst --corner fast`, four blocks extracted). On the schematic the input RC alone adds 0.023 pC (1.308 against 1.285 pC), since each of these drivers is one inverter that then sees a slower input edge. The charge is mostly the gate node of the 624 um input pfet swung through the MIM, so both input pfets are now 528 um (88 fingers), which the edge rows can afford.
 
+- **Bias generator extracted in the whole pulser.** With its layout key added, a burst at tt took 32.8 minutes of ngspice analysis against 13.7 minutes with four leaves extracted (`signoff sim` at tt, two or three runs at once). Magic gives every finger its own device, 922 in all against about 150 instances in the schematic, and the device evaluations set the time, since both runs took about 51,100 timepoints. KLU in place of ngspice's default sparse solver made the power bench slower, not faster. The whole-pulser configuration keeps the bias generator's schematic with its drawn well junctions, and `make five_leaves` runs the burst and start-up with all five leaves extracted outside CI.
+
 ## Planted faults
 
 - **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stays in, listed as not caught in signoff/pending.
-
-- **Bias generator extracted in the whole pulser.** With its layout key added, a burst at tt took 32.8 minutes of ngspice analysis against 13.7 minutes with four leaves extracted (`signoff sim` at tt, two or three runs at once). Magic gives every finger its own device, 922 in all against about 150 instances in the schematic, and the device evaluations set the time, since both runs took about 51,100 timepoints. KLU in place of ngspice's default sparse solver made the power bench slower, not faster. The whole-pulser configuration keeps the bias generator's schematic with its drawn well junctions, and `make five_leaves` runs the burst and start-up with all five leaves extracted outside CI.
 
 ## Model
 
