@@ -151,7 +151,7 @@ Run the tests (pytest on the measurement code, then the layouts and `signoff run
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. The landing check of revision af65114 ran `.ci/run` on a clean clone and passed in 5,983 s, about 100 minutes of wall time on 8 cores. That is far over the 30 minutes aimed for, because a burst with four blocks extracted takes 24 to 33 minutes of ngspice analysis when eight run at once, and the burst runs at five corners and eight mismatch samples. The run started on this revision's own code had not finished when this page was written.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. The landing check of revision af65114 ran `.ci/run` on a clean clone and passed in 5,983 s, about 100 minutes of wall time on 8 cores. That is far over the 30 minutes aimed for, because a burst with four blocks extracted takes 24 to 33 minutes of ngspice analysis when eight run at once, and the burst runs six times across the corners and temperatures of its rows and eight times for the mismatch samples. The run started on this revision's own code had not finished when this page was written.
 
 ## Status
 
