@@ -155,7 +155,7 @@ make test
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in a clean-clone `.ci/run` of this revision. The results table above is from the clean-clone run on revision 3ffd70f. The run of this revision, which adds the bias generator's well junctions, gave burst figures within 0.5% or 0.1 mV of those in the table at every corner and sample it had reached when this page was written. Since the fault of the HD2 row and the charge goal are on the pending list, `signoff/zanthra.toml` can end `SIGNOFF OPEN` at best.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in a clean-clone `.ci/run` of this revision. The results table above is from the clean-clone run on revision 3ffd70f. The run of this revision, which adds the bias generator's well junctions, gave burst figures within 0.5% or 0.1 mV of those in the table at every corner and sample it had reached when this page was written. In that run the power bench passed its 30 minute time-out with every core busy and gave no value, so `signoff/zanthra.toml` would end `SIGNOFF FAIL` there. The bench now has 60 minutes, which has not been through a full run. Since the fault of the HD2 row and the charge goal are on the pending list, `signoff/zanthra.toml` can end `SIGNOFF OPEN` at best.
 
 `signoff/pending` lists what is still open:
 - the planted fault of the HD2 row (the source MIM at a tenth of its size) is no longer caught, because with the mid switch drawn the source switch stops conducting at slow and the model bench ends with an error there, while tt and fast meet the row;
