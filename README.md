@@ -89,7 +89,7 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 ### Drawn blocks
 
-All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each run alone, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
+All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each beside two or three other runs, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
 
 `make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner C --samples 0`, one corner at a time. The tt burst came from `signoff sim` on a copy of `signoff/zanthra.toml` with the same layout key added, before the bias generator's well junctions were added to the netlist.
 
