@@ -80,7 +80,7 @@ Between bursts a 5 kohm res_xhigh_po bleeder holds the output at vmid. Inside th
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on the revision that carries this page. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 3ffd70f. Later revisions added the bias generator's well junctions, which moved the burst figures by under 0.5% or 0.1 mV in the run of revision 7bca751. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
 
 | parameter | condition | min | typ | max | specification | source |
 |---|---|---|---|---|---|---|

@@ -70,6 +70,8 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - **Bias generator extracted in the whole pulser.** With its layout key added, a burst at tt took 32.8 minutes of ngspice analysis against 13.7 minutes with four leaves extracted (`signoff sim` at tt, two or three runs at once). Magic gives every finger its own device, 922 in all against about 150 instances in the schematic, and the device evaluations set the time, since both runs took about 51,100 timepoints. KLU in place of ngspice's default sparse solver made the power bench slower, not faster. The whole-pulser configuration keeps the bias generator's schematic with its drawn well junctions, and `make five_leaves` runs the burst and start-up with all five leaves extracted outside CI.
 
+- **Power bench time-out.** With the bias generator's junctions added, the power bench (nine microseconds of the whole pulser) passed its default 30 minute time-out in a clean-clone `.ci/run` with every core busy, and gave no value. It now has 60 minutes. A single tt run beside the fault stage took 15.4 minutes and met the row (0.236 mW). The power bench's own copy of the pulser had first lacked the new junction instance, which its netlist test caught.
+
 ## Planted faults
 
 - **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stays in, listed as not caught in signoff/pending.
