@@ -63,7 +63,7 @@ Lmotional motional_b 0 203u
 .control
 set num_threads=1
 save out vhigh vmid vdd_pulser i(vhigh) i(vmid) i(vpulser) recharge i(vhigh_high) i(vhigh_bias) i(vhigh_recharge) i(vmid_mid) i(vmid_bias) i(vmid_recharge) i(vmid_bleeder) i(vdd_high) i(vdd_low) i(vdd_mid) i(vdd_bias) i(vdd_recharge)
-tran 0.1n 9u 0 0.5n
+tran 0.1n 9u 0 2n
 let power_rails = -(vhigh * i(vhigh) + vmid * i(vmid) + vdd_pulser * i(vpulser))
 
 * IDLE

@@ -29,7 +29,7 @@ Lmotional motional_b 0 203u
 .control
 set num_threads=1
 save all
-tran 0.1n 7.2u 0 0.5n
+tran 0.1n 7.2u 0 2n
 write burst.raw
 rusage trantime tranpoints
 .endc

@@ -53,18 +53,23 @@ Aabort [abort_rise ~abort_fall] abort_d abort_and
 * GATED CLOCK
 * A NAND ring with 2.5 ns of loop delay gives exactly 200 MHz while start or
 * busy is high, and stops with clock_ring high, so no clock events reach the
-* analog solver between bursts.
+* analog solver between bursts. The clock drives no analog node of the IP. It
+* passes once through an analog node with 1 ps edges because the Icarus
+* co-simulation cannot step back in time: fed straight from the ring, a
+* rejected analog step after a clock event ends in a time-reversal error. A
+* copy through two inverters with 100 ps edges had set about three quarters of
+* a burst's time points.
 Aclock_enable [start_d busy_d] clock_enable clock_or
 .model clock_or d_or rise_delay=1p fall_delay=1p
 Aclock_nand [clock_enable clock_loop] clock_ring clock_nand
 .model clock_nand d_nand rise_delay=1p fall_delay=1p
 Aclock_delay clock_ring clock_loop clock_delay
 .model clock_delay d_buffer rise_delay=2.499n fall_delay=2.499n
-
-Aclock_dac [clock_ring] [clock_drive] output_dac
-Xclock_inv1 clock_drive clock_mid vdd_logic vss sequencer_inverter_small
-Xclock_inv2 clock_mid clock_analog vdd_logic vss sequencer_inverter_small
-Aclock_adc [clock_analog] [clock_d] input_bridge
+Aclock_dac [clock_ring] [clock_analog] clock_dac
+.model clock_dac dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+Aclock_adc [clock_analog] [clock_d] clock_adc
+.model clock_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+Rclock clock_analog vss 1meg
 
 * SEQUENCER
 * A vector port takes its most significant bit first.
@@ -105,7 +110,3 @@ Cport out vss {wire_c}
 Cinterblock out vss 10f
 .ends sequencer_output
 
-.subckt sequencer_inverter_small in out vdd_logic vss
-XMn out in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMp out in vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends sequencer_inverter_small

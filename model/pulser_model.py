@@ -40,6 +40,7 @@ class Load:
     motional_ohm: float
     motional_f: float
     motional_h: float
+    bleeder_ohm: float = math.inf   # output to vmid; none where absent
 
     @property
     def node_f(self):
@@ -192,12 +193,14 @@ def parse_parameters(data):
         raise ParameterError("rails idle_v lies above vhigh")
 
     load = _section(data["load"], "load", ("clamped_f", "output_f", "motional_ohm",
-                                           "motional_f", "motional_h"))
+                                           "motional_f", "motional_h"), ("bleeder_ohm",))
     load = Load(clamped_f=_number(load, "clamped_f", "load", above=0.0),
                 output_f=_number(load, "output_f", "load", minimum=0.0),
                 motional_ohm=_number(load, "motional_ohm", "load", above=0.0),
                 motional_f=_number(load, "motional_f", "load", above=0.0),
-                motional_h=_number(load, "motional_h", "load", above=0.0))
+                motional_h=_number(load, "motional_h", "load", above=0.0),
+                bleeder_ohm=(_number(load, "bleeder_ohm", "load", above=0.0)
+                             if "bleeder_ohm" in load else math.inf))
 
     sequence = _section(data["sequence"], "sequence", ("clock_s", "dead_clocks",
                                                        "high_low_clocks", "mid_clocks", "periods"))
@@ -342,9 +345,10 @@ def simulate(parameters, step_s=STEP_S):
     source_level = vmid - source.diode_drop_v
     node_f = load.node_f
     resistance, inductance, capacitance = load.motional_ohm, load.motional_h, load.motional_f
+    bleeder_s = 1.0 / load.bleeder_ohm
 
     def derivative(index, vout, current, vcap):
-        into = 0.0
+        into = (vmid - vout) * bleeder_s
         s = s_high[index]
         if s:
             vds = vhigh - vout

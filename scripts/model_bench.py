@@ -91,11 +91,11 @@ def fit_delays(data, measured):
 
 
 def fitted_model(switches_vectors, edges_vectors, vhigh, vmid, vdd):
-    switches, capacitance = model_parameters.switches_bench(switches_vectors, vhigh, vmid, vdd)
+    switches, capacitance, bleeder_s = model_parameters.switches_bench(switches_vectors, vhigh, vmid, vdd)
     measured, idle = model_parameters.edges_bench(edges_vectors, vhigh, vmid, vdd)
     data = {
         "rails": {"vhigh": vhigh, "vmid": vmid, "idle_v": idle},
-        "load": dict(LOAD, output_f=capacitance),
+        "load": dict(LOAD, output_f=capacitance, bleeder_ohm=1.0 / bleeder_s),
         "sequence": dict(SEQUENCE),
         "switches": {name: {key: (list(map(float, value)) if isinstance(value, list) else float(value))
                             for key, value in switch.items()}
@@ -138,6 +138,7 @@ def main(argv=None):
 
     print(f"hd2_dbc = {hd2:.4g}")
     print(f"output_pf = {data['load']['output_f'] * 1e12:.4g}")
+    print(f"bleeder_kohm = {data['load']['bleeder_ohm'] * 1e-3:.4g}")
     print(f"idle_v = {data['rails']['idle_v']:.4g}")
     for name in model_parameters.SWITCHES:
         print(f"{name}_edge_delay_ns = {measured[name] * 1e9:.4g}")

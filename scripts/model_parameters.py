@@ -18,6 +18,8 @@ STEADY_ON_NS = (25.0, 38.0)      # output held, switch fully on
 SWEEP_NS = (52.0, 178.0)         # output swept through the drain-source range
 STEADY_OFF_NS = (192.0, 199.8)   # output held 1 V (2 V for sink and source) from the rail
 CAPACITANCE_NS = (-38.0, -22.0)  # all switches off, the output ramping (before the source only)
+HELD_MID_NS = (-47.0, -41.0)     # all switches off, the output held at vmid
+HELD_ZERO_NS = (-18.0, -4.0)     # all switches off, the output held at 0 V
 TABLE_STEP_V = 0.25
 KNEE_A = 0.5e-3                  # blocking-diode drop read at this branch current
 IDLE_NS = 20.0                   # idle output averaged this long before the opening edge
@@ -57,11 +59,33 @@ def switch_sign(switch):
     return 1.0 if switch in ("high", "source") else -1.0
 
 
-def output_capacitance(vectors, source_on):
-    """Capacitance at the output with every switch off, from a forced ramp."""
+def bleeder_conductance(vectors, source_on, vmid):
+    """Conductance from the output to vmid with every switch off, from the output held at vmid and at 0 V.
+
+    i(vforce) is the current that enters the output from the circuit, so the bleeder gives
+    (vmid - out) G and nothing at vmid; the off switches' leakage is the same in both windows to
+    within nanoamperes."""
     time = vector(vectors, "time")
     out = vector(vectors, "out")
     current = vector(vectors, "i(vforce)")
+    held = {}
+    for name, (start, stop) in (("vmid", HELD_MID_NS), ("zero", HELD_ZERO_NS)):
+        start, stop = source_on + start * 1e-9, source_on + stop * 1e-9
+        held[name] = (_mean(time, out, start, stop), _mean(time, current, start, stop))
+    (v_mid, i_mid), (v_zero, i_zero) = held["vmid"], held["zero"]
+    if abs(v_mid - vmid) > 0.05 or abs(v_zero) > 0.05:
+        raise MeasureError(f"the output is not held at vmid and 0 V ({v_mid:.3f}, {v_zero:.3f} V)")
+    conductance = (i_zero - i_mid) / (v_mid - v_zero)
+    if not 1e-8 < conductance < 1e-2:
+        raise MeasureError(f"bleeder conductance {conductance:g} S is not plausible")
+    return conductance
+
+
+def output_capacitance(vectors, source_on, vmid, bleeder_s):
+    """Capacitance at the output with every switch off, from a forced ramp, less the bleeder's current."""
+    time = vector(vectors, "time")
+    out = vector(vectors, "out")
+    current = vector(vectors, "i(vforce)") - bleeder_s * (vmid - out)
     start, stop = (source_on + offset * 1e-9 for offset in CAPACITANCE_NS)
     slope = np.gradient(out, time)
     mean_slope = _mean(time, slope, start, stop)
@@ -88,7 +112,7 @@ def _edge_profile(time, fraction, enable, rising):
     return middle - enable, (after[0] - before[-1]) / 0.8
 
 
-def switch_parameters(vectors, switch, vhigh, vmid, vdd, capacitance):
+def switch_parameters(vectors, switch, vhigh, vmid, vdd, capacitance, bleeder_s=0.0):
     time = vector(vectors, "time")
     out = vector(vectors, "out")
     rises, falls = enable_times(vectors, ENABLE[switch], vdd)
@@ -96,8 +120,9 @@ def switch_parameters(vectors, switch, vhigh, vmid, vdd, capacitance):
         raise MeasureError(f"{ENABLE[switch]}: expected one pulse, got {len(rises)} rises and {len(falls)} falls")
     on, off = rises[0], falls[0]
 
-    # current into the output from this switch alone
-    into_out = vector(vectors, "i(vforce)") + capacitance * np.gradient(out, time)
+    # current into the output from this switch alone, less the bleeder's
+    into_out = (vector(vectors, "i(vforce)") + capacitance * np.gradient(out, time)
+                - bleeder_s * (vmid - out))
     current = switch_sign(switch) * into_out
     across = switch_voltage(switch, out, vhigh, vmid)
 
@@ -139,12 +164,15 @@ def switch_parameters(vectors, switch, vhigh, vmid, vdd, capacitance):
 
 
 def switches_bench(vectors, vhigh, vmid, vdd):
+    """Each switch's parameters, the output capacitance and the bleeder's conductance to vmid."""
     rises, _ = enable_times(vectors, ENABLE["source"], vdd)
     if not rises:
         raise MeasureError("the source switch never turns on")
-    capacitance = output_capacitance(vectors, rises[0])
-    switches = {name: switch_parameters(vectors, name, vhigh, vmid, vdd, capacitance) for name in SWITCHES}
-    return switches, capacitance
+    bleeder_s = bleeder_conductance(vectors, rises[0], vmid)
+    capacitance = output_capacitance(vectors, rises[0], vmid, bleeder_s)
+    switches = {name: switch_parameters(vectors, name, vhigh, vmid, vdd, capacitance, bleeder_s)
+                for name in SWITCHES}
+    return switches, capacitance, bleeder_s
 
 
 # EDGES INTO THE LOAD

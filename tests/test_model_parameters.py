@@ -15,6 +15,7 @@ from burst_measure import MeasureError  # noqa: E402
 NS = 1e-9
 VHIGH, VMID, VDD = 10.0, 5.0, 1.8
 CAPACITANCE = 20e-12  # large, so a wrong sign of its correction shows in the tables
+BLEEDER_OHM = 4000.0  # output to vmid, as the pulser's bleeder
 
 # Switch: enable rise, on delay, on ramp, off delay, off ramp, saturation current, diode drop
 TRUTH = {
@@ -58,7 +59,7 @@ def switches_vectors():
         across = {"high": VHIGH - out, "sink": out - VMID, "low": out, "source": VMID - out}[name] - drop
         into_out += SIGN[name] * conducting * curve(across, saturation)
     vectors["recharge"] = np.zeros_like(time)
-    vectors["i(vforce)"] = into_out - CAPACITANCE * np.gradient(out, time)
+    vectors["i(vforce)"] = into_out + (VMID - out) / BLEEDER_OHM - CAPACITANCE * np.gradient(out, time)
     return vectors
 
 
@@ -68,13 +69,32 @@ def measured():
 
 
 def test_output_capacitance(measured):
-    _, capacitance = measured
+    _, capacitance, _ = measured
     assert capacitance == pytest.approx(CAPACITANCE, rel=0.02)
+
+
+def test_bleeder_conductance(measured):
+    *_, bleeder_s = measured
+    assert bleeder_s == pytest.approx(1 / BLEEDER_OHM, rel=0.02)
+
+
+def test_bleeder_of_the_wrong_sign_fails():
+    vectors = switches_vectors()
+    vectors["i(vforce)"] = vectors["i(vforce)"] - 2 * (VMID - vectors["out"]) / BLEEDER_OHM
+    with pytest.raises(MeasureError, match="bleeder"):
+        parameters.switches_bench(vectors, VHIGH, VMID, VDD)
+
+
+def test_output_not_held_for_the_bleeder_fails():
+    vectors = switches_vectors()
+    vectors["out"] = vectors["out"] + 0.2
+    with pytest.raises(MeasureError, match="not held"):
+        parameters.switches_bench(vectors, VHIGH, VMID, VDD)
 
 
 @pytest.mark.parametrize("name", list(TRUTH))
 def test_conduction_edges(measured, name):
-    switches, _ = measured
+    switches, _, _ = measured
     _, on_delay, on_ramp, off_delay, off_ramp, _, _ = TRUTH[name]
     switch = switches[name]
     assert switch["on_delay_s"] == pytest.approx(on_delay * NS, abs=0.02 * NS)
@@ -85,7 +105,7 @@ def test_conduction_edges(measured, name):
 
 @pytest.mark.parametrize("name", list(TRUTH))
 def test_current_table(measured, name):
-    switches, _ = measured
+    switches, _, _ = measured
     *_, saturation, drop = TRUTH[name]
     switch = switches[name]
     table_v, table_i = np.array(switch["vds_v"]), np.array(switch["current_a"])

@@ -159,6 +159,34 @@ def test_switch_table_sets_the_edge_time_constant(switch, start, final):
     assert np.interp(making + 10e-9, time, vout) == pytest.approx(expected, abs=2e-3)
 
 
+@pytest.mark.parametrize("bleeder_ohm", [2500.0, 10000.0])
+def test_bleeder_pulls_the_output_to_vmid_in_the_dead_time(bleeder_ohm):
+    # Every switch ideal and the motional branch quiet: between the high switch's fall and the
+    # sink's rise only the bleeder moves the output, an exponential to vmid with R and 56 pF.
+    data = quiet_motional(ideal(typical()))
+    data["load"]["bleeder_ohm"] = bleeder_ohm
+    parameters = parse_parameters(data)
+    time, vout = simulate(parameters)
+    edges = enable_edges(parameters.sequence)
+    high_off = edges["high"][1][1]
+    sink_on = edges["sink"][2][0]
+    assert sink_on - high_off == pytest.approx(5e-9)
+    assert np.interp(high_off - 0.1e-9, time, vout) == pytest.approx(10.0, abs=1e-4)
+    late = sink_on - 0.1e-9
+    expected = 5.0 + 5.0 * math.exp(-(late - high_off) / (bleeder_ohm * 56e-12))
+    assert np.interp(late, time, vout) == pytest.approx(expected, abs=1e-3)
+
+
+def test_no_bleeder_holds_the_output_in_the_dead_time():
+    data = quiet_motional(ideal(typical()))
+    parameters = parse_parameters(data)
+    assert math.isinf(parameters.load.bleeder_ohm)
+    time, vout = simulate(parameters)
+    edges = enable_edges(parameters.sequence)
+    high_off, sink_on = edges["high"][1][1], edges["sink"][2][0]
+    assert np.interp(sink_on - 0.1e-9, time, vout) == pytest.approx(10.0, abs=1e-4)
+
+
 def test_swapped_entering_delays_flip_the_width_difference_not_hd2():
     # High and low, and sink and source, share one table and one timing, so only the two
     # entering delays break the symmetry. Zero diode drops bring every mid plateau back to vmid.
@@ -270,6 +298,8 @@ GARBLED = [
     (("switches", "high", "vds_v"), [0.0, 2.0, 1.0], "increasing"),
     (("switches", "low", "vds_v"), [-1.0, 1.0, 2.0], "negative"),
     (("load", "spare_f"), 1e-12, "unknown field"),
+    (("load", "bleeder_ohm"), 0.0, "must be above"),
+    (("load", "bleeder_ohm"), "5k", "must be a number"),
 ]
 
 
