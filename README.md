@@ -37,31 +37,31 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/zanthra.toml` on the revision that added this table, the same run that `.ci/run` makes. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
+The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 0ff0a7a; later revisions change only the documents. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
 
 | figure (bench) | limit | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
 | plateaus reached (burst) | at least 16 | 16 | 16 | 16 | |
 | output swing (burst) | at least 8.5 V | 9.83 V | 9.34 V | 10.30 V | |
-| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 6.16 ns | 6.85 ns (-20 C), 8.54 ns (85 C) | 6.16 ns | |
+| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 6.15 ns | 6.85 ns (-20 C), 8.55 ns (85 C) | 6.06 ns | |
 | charge from 1.8 V per switch transition (burst) | at most 1.5 pC | 1.18 pC | 1.05 pC | 1.35 pC | |
-| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.810 V | 1.723 V | 1.898 V | 1.808 to 1.810 V |
+| largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.809 V | 1.723 V | 1.898 V | 1.809 to 1.810 V |
 | the same at fast and -20 C (burst, project) | at most 1.95 V | | | 1.900 V | |
 | largest g5v0d10v5 gate-source (burst) | at most 5.5 V | 2.29 V | 2.37 V | 2.17 V | |
 | largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.64 V | 8.21 V | 9.09 V | |
-| idle output less vmid (burst, project) | within 50 mV | -5.9 mV | -5.2 mV | 9.7 mV | -6.4 to -4.8 mV |
-| out from its rest 2 us after the release (burst, project) | at most 10 mV | 2.5 mV | 2.6 mV | 2.3 mV | |
-| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.82 mV | 2.39 mV | 2.28 mV | |
+| idle output less vmid (burst, project) | within 50 mV | -5.9 mV | -5.2 mV | 9.7 mV | -6.2 to -5.3 mV |
+| out from its rest 2 us after the release (burst, project) | at most 10 mV | 2.4 mV | 2.5 mV | 2.2 mV | |
+| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.83 mV | 2.39 mV | 2.28 mV | |
 | average power at 5 kHz (power) | at most 0.4 mW | 0.236 mW | | | |
 | largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V | |
 | largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V | |
-| bias settling after the last rail (startup) | at most 100 us | 42.4 us | 58.7 us | 33.6 us | |
+| bias settling after the last rail (startup) | at most 100 us | 41.0 us | 59.5 us | 33.1 us | |
 | bias rails from their designed operating point, every order (startup, project) | at most 50 mV | 1.9 mV | 30.8 mV | 3.1 mV | |
 | voltage across the reference resistor, every order (startup, project) | at least 0.2 V | 0.354 V | 0.341 V | 0.365 V | |
 | mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.53 V | 0.60 V | 0.45 V | |
-| slowest edge, stretch (burst) | at most 10 ns | 6.16 ns | 6.85 ns | 6.16 ns | |
-| HD2 of the four-period burst (model) | at most -26 dBc | -50.45 dBc | -43.85 dBc | -53.70 dBc | -56.43 to -46.09 dBc |
-| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.96 dB | | | |
+| slowest edge, stretch (burst) | at most 10 ns | 6.15 ns | 6.85 ns | 6.06 ns | |
+| HD2 of the four-period burst (model) | at most -26 dBc | -52.15 dBc | -44.83 dBc | -52.08 dBc | -61.28 to -47.38 dBc |
+| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.16 dB | | | |
 | sequencer testbench failures and unknown outputs after reset (sequencer) | 0 and 0 | 0 and 0 | | | |
 | worst slack at slow and at fast, and violations, routed sequencer (flow) | at least 0 ns, 0 | 0.217 ns, 0.101 ns, 0 | | | |
 
@@ -69,15 +69,15 @@ The same runs print figures for the design review. They gate nothing.
 
 | figure (burst) | tt | slow, -20 C | slow, 85 C | fast |
 |---|---|---|---|---|
-| 50% delay, worst of each making switch, high / sink / low / source (ns) | 4.64 / 3.36 / 4.16 / 3.45 | 5.43 / 3.73 / 4.51 / 3.97 | 6.22 / 4.72 / 5.94 / 4.59 | 4.28 / 3.39 / 4.27 / 3.17 |
-| entering skew, high rise less low fall (budget 0.5 ns) | 0.48 ns | 0.92 ns | 0.29 ns | -0.21 ns |
-| leaving skew, high fall less low rise (budget 0.5 ns) | -0.13 ns | -0.26 ns | 0.12 ns | 0.22 ns |
-| half-pulse width difference | 0.61 ns | 1.18 ns | 0.29 ns | -0.44 ns |
-| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.83 / 0.81 / 1.76 / 1.03 | 1.87 / 0.94 / 1.81 / 1.15 | 1.69 / 0.73 / 1.62 / 0.98 | 1.75 / 0.67 / 1.66 / 0.88 |
+| 50% delay, worst of each making switch, high / sink / low / source (ns) | 4.64 / 3.37 / 4.16 / 3.46 | 5.43 / 3.73 / 4.51 / 3.98 | 6.22 / 4.73 / 5.94 / 4.60 | 4.27 / 3.39 / 4.27 / 3.17 |
+| entering skew, high rise less low fall (budget 0.5 ns) | 0.48 ns | 0.92 ns | 0.28 ns | -0.21 ns |
+| leaving skew, high fall less low rise (budget 0.5 ns) | -0.14 ns | -0.27 ns | 0.12 ns | 0.22 ns |
+| half-pulse width difference | 0.62 ns | 1.19 ns | 0.29 ns | -0.43 ns |
+| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.83 / 0.81 / 1.76 / 1.01 | 1.87 / 0.94 / 1.81 / 1.31 | 1.70 / 0.73 / 1.62 / 1.36 | 1.75 / 0.66 / 1.66 / 0.88 |
 | largest bias-rail excursion to the end of the closing hold | 91 mV | 77 mV | 72 mV | 106 mV |
 | largest voltage across a MIM, high / mid / low / bias / recharge blocks (V) | 8.35 / 5.00 / 1.81 / 2.31 / 1.81 | 7.91 / 4.75 / 1.72 / 2.39 / 1.72 | 7.92 / 4.75 / 1.71 / 2.07 / 1.72 | 8.79 / 5.25 / 1.90 / 2.21 / 1.90 |
-| last enable edge until out stays within 10 mV of rest | 0.96 us | 1.04 us | 0.96 us | 0.95 us |
-| ngspice transient points / analysis time | 51,112 / 1,864 s | 50,764 / 1,855 s | 49,958 / 1,445 s | 51,681 / 1,943 s |
+| last enable edge until out stays within 10 mV of rest | 0.96 us | 0.96 us | 0.96 us | 0.87 us |
+| ngspice transient points / analysis time, with about 13 runs on 8 cores | 11,224 / 602 s | 11,184 / 587 s | 11,123 / 344 s | 11,114 / 619 s |
 
 The least sink and source cascode Vgs are read at the last period, when the element's motional current already moves out during the dead time before the mid switch turns on. The MIM figures are the largest voltage across any MIM of the block over the whole run; the kit's device documentation gives the MIM model's range as 0 to 5.0 V (MiM capacitor, spice model information), and the high coupler is beyond it (listed in `signoff/pending`). The analysis times are for eight runs at once on 8 cores.
 

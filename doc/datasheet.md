@@ -80,34 +80,34 @@ Between bursts a 5 kohm res_xhigh_po bleeder holds the output at vmid. Inside th
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 3ffd70f. Later revisions added the bias generator's well junctions, which moved the burst figures by under 0.5% or 0.1 mV in the run of revision 7bca751. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 0ff0a7a. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists, with the bleeder in its load. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
 
 | parameter | condition | min | typ | max | specification | source |
 |---|---|---|---|---|---|---|
 | output swing | four-period burst | 9.34 V | 9.83 V | 10.30 V | at least 8.5 V | burst, extracted |
 | plateaus that reach their level | four-period burst | 16 | 16 | 16 | 16 | burst, extracted |
-| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 6.16 ns | 6.16 ns | 8.54 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
+| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 6.06 ns | 6.15 ns | 8.55 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
 | charge from vdd per switch transition | level shifter included | 1.05 pC | 1.18 pC | 1.35 pC | at most 1.5 pC | burst, extracted |
-| largest 1.8 V device terminal pair | whole burst, tail included | 1.723 V | 1.810 V | 1.898 V | at most 1.95 V | burst, extracted |
-| the same, 8 mismatch samples | tt | 1.808 V | | 1.810 V | at most 1.95 V | burst, extracted |
+| largest 1.8 V device terminal pair | whole burst, tail included | 1.723 V | 1.809 V | 1.898 V | at most 1.95 V | burst, extracted |
+| the same, 8 mismatch samples | tt | 1.809 V | | 1.810 V | at most 1.95 V | burst, extracted |
 | the same at ff, -20 C, 1.89 V, 10.5 V, 5.25 V | whole burst | | | 1.900 V | at most 1.95 V (project) | burst, extracted |
 | largest g5v0d10v5 gate-source | whole burst | 2.17 V | 2.29 V | 2.37 V | at most 5.5 V | burst, extracted |
 | largest g5v0d10v5 drain-source | whole burst | 8.21 V | 8.64 V | 9.09 V | at most 10.5 V | burst, extracted |
 | largest voltage across a MIM | whole burst, high coupler | 7.91 V | 8.35 V | 8.79 V | kit documentation 0 to 5.0 V (not met) | burst, extracted |
 | idle output less vmid | operating point before the burst | -5.9 mV | -5.9 mV | 9.7 mV | within 50 mV (project) | burst, extracted |
-| the same, 8 mismatch samples | tt | -6.4 mV | | -4.8 mV | within 50 mV (project) | burst, extracted |
-| out from its idle level 2 us after the release | | 2.3 mV | 2.5 mV | 2.6 mV | at most 10 mV (project) | burst, extracted |
-| last enable edge until out stays within 10 mV of rest | | 0.95 us | 0.96 us | 1.04 us | | burst, extracted |
-| level-shifter gate droop | 20 us after a recharge, 85 C | 0.82 mV | 0.82 mV | 2.39 mV | at most 0.1 V | droop, extracted |
+| the same, 8 mismatch samples | tt | -6.2 mV | | -5.3 mV | within 50 mV (project) | burst, extracted |
+| out from its idle level 2 us after the release | | 2.2 mV | 2.4 mV | 2.5 mV | at most 10 mV (project) | burst, extracted |
+| last enable edge until out stays within 10 mV of rest | | 0.87 us | 0.96 us | 0.96 us | | burst, extracted |
+| level-shifter gate droop | 20 us after a recharge, 85 C | 0.83 mV | 0.83 mV | 2.39 mV | at most 0.1 V | droop, extracted |
 | average power, all rails | 5 kHz bursts, tt | | 0.236 mW | | at most 0.4 mW | power, extracted |
 | largest 1.8 V terminal pair during power-up | rails ramping in 10 us, each rail first and last, recharge low and high | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
 | largest g5v0d10v5 gate-source during power-up | the same | 3.02 V | 3.06 V | 3.08 V | at most 5.5 V | startup, extracted |
-| bias settling after the last rail | within 50 mV | 33.6 us | 42.4 us | 58.7 us | at most 100 us | startup, extracted |
+| bias settling after the last rail | within 50 mV | 33.1 us | 41.0 us | 59.5 us | at most 100 us | startup, extracted |
 | bias rails from their designed operating point | end of every order | 1.9 mV | 1.9 mV | 30.8 mV | at most 50 mV (project) | startup, extracted |
 | voltage across the reference resistor (I1 R0) | end of every order | 0.341 V | 0.354 V | 0.365 V | at least 0.2 V (project) | startup, extracted |
-| HD2 of the four-period burst | rectangular window, untrimmed | -53.70 dBc | -50.45 dBc | -43.85 dBc | at most -26 dBc | model |
-| the same, 8 mismatch samples | tt | -56.43 dBc | | -46.09 dBc | at most -26 dBc | model |
-| model HD2 against the transistor burst | tt | | 2.96 dB | | at most 3 dB | agreement, model and extracted |
+| HD2 of the four-period burst | rectangular window, untrimmed | -52.15 dBc | -52.15 dBc | -44.83 dBc | at most -26 dBc | model |
+| the same, 8 mismatch samples | tt | -61.28 dBc | | -47.38 dBc | at most -26 dBc | model |
+| model HD2 against the transistor burst | tt | | 2.16 dB | | at most 3 dB | agreement, model and extracted |
 | mid plateau distance from vmid (stretch) | four-period burst | 0.45 V | 0.53 V | 0.60 V | at most 0.7 V | burst, extracted |
 | sequencer testbench failures | every setting, aborts, restarts | | 0 | | 0 | sequencer, RTL in Icarus |
 | unknown sequencer outputs after reset | reset at eight moments | | 0 | | 0 | sequencer, RTL in Icarus |
@@ -191,4 +191,4 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 | clamp offset in the pulser | 1.401 V (clamp_low, fast) | 1.2 to 1.35 V (architecture budget) | startup, extracted | the off switches' leakage loads the class-A followers |
 | HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model, earlier revision | the unequal excursions weigh more in shorter segments |
 
-The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) is no longer caught, since the model bench cannot fit a source switch that no longer conducts at slow.
+The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a.

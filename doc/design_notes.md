@@ -72,15 +72,23 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - **Power bench time-out.** With the bias generator's junctions added, the power bench (nine microseconds of the whole pulser) passed its default 30 minute time-out in a clean-clone `.ci/run` with every core busy, and gave no value. It now has 60 minutes. A single tt run beside the fault stage took 15.4 minutes and met the row (0.236 mW). The power bench's own copy of the pulser had first lacked the new junction instance, which its netlist test caught.
 
+## Simulation time
+
+- **The bench clock set the time points.** A burst at tt (four leaves extracted) took 51,101 time points and 1,012 s of analysis. From the end of the burst to the release, 1.4 to 4.35 us, with nothing switching in the pulser, it still took about 8.5 points a nanosecond: the 200 MHz clock of the sequencer model passed through a DAC with 100 ps edges and two thin-oxide inverters before the co-simulation read it, and every edge was resolved in the analog solver. That analog copy drives no node of the IP and no figure. Fed straight from the digital ring, the run took 15,128 points and 224 s with figures within 0.1%, but the Icarus co-simulation cannot step back, and a rejected analog step after a clock event ended in a time-reversal error (3 of them at a 0.5 ns step cap, 17 at 2 ns), which voids a run. The clock now passes once through an analog node with 1 ps edges. With that clock and the step cap raised from 0.5 to 2 ns the run took 11,227 points and 175 s with no error. Against the old run, every burst figure moved by less than 0.2% (edge 6.146 against 6.153 ns, charge 1.1783 against 1.1785 pC, thin-oxide pair 1.80902 against 1.80904 V, idle offset unchanged); these runs were deck copies of `signoff sim signoff/zanthra.toml burst --corner tt`, schematic of the bias generator, the other four leaves extracted. The rails and power benches take the same 2 ns cap.
+
+- **Transistor HD2 within numerical noise of the agreement row.** The same tt burst gave a transistor HD2 of -53.36 dBc with the old clock, -53.43 and -53.27 dBc with the digital clock at 0.5 and 2 ns, -53.47 and -54.27 dBc with the sharp analog clock at 0.5 and 2 ns, -53.66 dBc at reltol 1e-4 and -53.49 dBc with a 0.1 ns cap. So at reltol 1e-3 the figure moves by up to 0.8 dB with the time steps, and its converged value is about -53.5 to -53.7 dBc. The model gave -50.45 dBc, so the landed 2.96 dB against the 3 dB agreement row was met only through that noise; with the sharp clock at 2 ns the agreement bench gave 3.86 dB (`signoff sim signoff/zanthra.toml agreement --corner tt`).
+
 ## Planted faults
 
-- **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stays in, listed as not caught in signoff/pending.
+- **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stayed in, listed as not caught. With the bleeder in the model (see Model below), the model bench fits the weakened source switch at slow again, and the fault fails the HD2 row there at -22.29 dBc, with tt and fast at -32.75 dBc at best (fault stage of the clean-clone `.ci/run` of revision 0ff0a7a). The bleeder correction takes about 1 mA out of each switch's measured current at the held levels, which had been booked to the switch; why the slow conduction edge is now found was not traced further.
 
 ## Model
 
 - **Turn-on delay fitted against the idle level.** The first model started the output at vmid, while the transistor burst starts from the idle level, 4.76 V at tt (see the idle output above). The fit of the turn-on delays to the edges bench then moved the high switch's delay from 0.30 ns (as measured with the output held) to 0.59 ns to make up for the missing 0.24 V, and that error returned in every later period. The model's HD2 at tt was -48.8 dBc against -53.9 dBc from the transistor burst (`signoff sim signoff/zanthra.toml agreement --corner tt`), 5.1 dB apart. The edges bench now also reads the idle level before the opening edge and the model starts from it. The fitted delays are then within 0.04 ns of the held-output ones and the agreement is 0.45 dB.
 
-- **Agreement margin.** With out idling at vmid the burst's second harmonic fell to about -53 dBc at tt, where a small difference in dB is a small difference in volts. The sign-off run gives -50.45 dBc from the model against -53.40 dBc from the transistors, 2.96 dB against the 3 dB row (0.45 dB before, with the 200 kohm bleeder). The model has no bleeder in its load, which is the first thing to add if the margin is to grow.
+- **Bleeder in the model.** The model had no bleeder. The switches bench read every switch's current as the current into the forced output less the capacitive part, so the 5 kohm bleeder's current was booked to whichever switch was on, and in the all-off ramp it was read as capacitance: 4.70 pF of output capacitance at tt, of which about 2.4 pF was the bleeder's (vmid - out)/R over a 0.25 V/ns ramp. Between the switches' conduction, in each dead time, the model's output then held its level while the transistors' moved toward vmid. The model now has the bleeder from the output to vmid in its load. The switches bench reads its conductance from the output held at vmid and at 0 V with every switch off and takes its current out of the capacitance and of every switch's table. On the tt agreement run's own block simulations (sharp clock, 2 ns cap), the bleeder reads 4.30 kohm, the output capacitance 2.28 pF, and the model's HD2 moves from -50.45 to -52.15 dBc, 2.16 dB from that run's transistor figure and about 1.4 dB from the converged one.
+
+- **Agreement margin.** With out idling at vmid the burst's second harmonic fell to about -53 dBc at tt, where a small difference in dB is a small difference in volts. The sign-off run gives -50.45 dBc from the model against -53.40 dBc from the transistors, 2.96 dB against the 3 dB row (0.45 dB before, with the 200 kohm bleeder). That margin was within the transistor figure's numerical noise, and the bleeder entry above is the repair.
 
 ## Sequencer and flow
 
