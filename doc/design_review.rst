@@ -51,11 +51,11 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - Unequal rails and PMOS/NMOS edge skew each cost several dB of HD2, so the budget was short at the rail crossings and at the fast corner.
      - HD2 at rail crossings and at fast
      - Partner edges within 0.5 ns at every corner, widths settable in 5 ns steps, crossings recorded from the model.
-     - ``burst`` prints the 50% delay of each edge type and the two skews. The ``model`` bench gives HD2 at tt, slow and fast and over mismatch (-53.5, -45.1 and -45.7 dBc, and -51.1 dBc at worst), and ``agreement`` holds it within 3 dB of the transistor burst at tt (0.45 dB). ``make hd2_sweep`` records the rail crossings over every width setting (doc/hd2_sweep.md, model, schematic): the default 70 ns meets -26 dBc at all four, and shorter widths miss at some.
+     - ``burst`` prints the 50% delay of each edge type and the two skews. The ``model`` bench gives HD2 at tt, slow and fast and over mismatch (-52.15, -44.83 and -52.08 dBc, and -47.38 dBc at worst), and ``agreement`` holds it within 3 dB of the transistor burst at tt (2.16 dB; clean-clone ``.ci/run`` of revision 0ff0a7a, four leaves extracted). ``make hd2_sweep`` records the rail crossings over every width setting (doc/hd2_sweep.md, model, schematic): the default 70 ns meets -26 dBc at all four, and shorter widths miss at some.
    * - F9
      - A 200 MHz clock with real edges costs about 5,600 time points a microsecond, so start-up and power runs at every corner would exceed the CI budget.
      - CI time
-     - The clock stops while the sequencer is idle, idle power comes from a clock-free transient, and start-up stops once the rails settle.
+     - The clock stops while the sequencer is idle, idle power comes from a clock-free transient, and start-up stops once the rails settle. The running clock reaches the analog solver only through one node with 1 ps edges, which the Icarus co-simulation needs.
      - ``burst`` prints ngspice's transient points and analysis time (``timepoints``, ``analysis_time_s``); the wall time of CI is in the README.
    * - F10
      - A 35 ns dead time inside a 30 ns mid segment drops the sink's turn-on, and the sink diode then blocks about 9.8 V.

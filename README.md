@@ -91,12 +91,12 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each beside two or three other runs, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
 
-`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner C --samples 0`, one corner at a time. The tt burst came from `signoff sim` on a copy of `signoff/zanthra.toml` with the same layout key added, before the bias generator's well junctions were added to the netlist.
+`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner C --samples 0`, one corner at a time. The tt burst came from `signoff sim offline/five_leaves.toml burst --corner tt --samples 0` on revision 0ff0a7a, with the junctions, the bench clock on one sharp analog node and the 2 ns step cap.
 
 | figure (bench), five leaves extracted | limit | tt | slow | fast |
 |---|---|---|---|---|
 | output swing (burst) | at least 8.5 V | 9.83 V | | |
-| slowest 10 to 90% edge (burst) | at most 15 ns | 6.14 ns | | |
+| slowest 10 to 90% edge (burst) | at most 15 ns | 6.13 ns | | |
 | charge per switch transition (burst) | at most 1.5 pC | 1.18 pC | | |
 | largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.809 V | | |
 | idle output less vmid (burst, project) | within 50 mV | -5.9 mV | | |
@@ -106,7 +106,7 @@ All five blocks are drawn by one klayout.db script each (`layout/`, run by `make
 | bias rails from their designed operating point (startup, project) | at most 50 mV | 2.2 mV | 30.7 mV | 3.0 mV |
 | voltage across the reference resistor (startup, project) | at least 0.2 V | 0.355 V | 0.341 V | 0.365 V |
 
-The tt burst met every row of the burst at tt. The start-up runs include the junctions. The bursts at tt, slow and fast with the junctions were started beside other simulations on every core, and each ran past the bench's 45 minute time-out, so they have no figures.
+The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs, from an earlier revision, include the junctions. The bursts at slow and fast with five leaves have not been run on this revision.
 
 Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. The MIM share is the footprint of both MIM layers over the block's area. Wiring capacitance, DRC, LVS and the rows come from `signoff run signoff/BLOCK.toml` on this revision.
 
@@ -151,16 +151,15 @@ Run the tests (pytest on the measurement code, then the layouts and `signoff run
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. The landing check of revision af65114 ran `.ci/run` on a clean clone and passed in 5,983 s, about 100 minutes of wall time on 8 cores. That is far over the 30 minutes aimed for, because a burst with four blocks extracted takes 24 to 33 minutes of ngspice analysis when eight run at once, and the burst runs six times across the corners and temperatures of its rows and eight times for the mismatch samples. The run started on this revision's own code had not finished when this page was written.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 0ff0a7a took about 44 minutes of wall time on 8 cores (started and ended by the machine's clock; it failed only on a pending row that was no longer needed, so it printed no wall time line): about 30 minutes for the whole-pulser rows, with thirteen bursts at about 10 minutes of ngspice analysis each when thirteen run at once, and 10 minutes for the planted faults. The landing check of revision af65114 had taken 5,983 s, when the bench clock still passed through two analog inverters and set three quarters of a burst's time points (see Simulation time in `doc/design_notes.md`). The 30 minutes aimed for are not reached yet.
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in a clean-clone `.ci/run` of this revision. The results table above is from the clean-clone run on revision 3ffd70f. The run of this revision, which adds the bias generator's well junctions, gave burst figures within 0.5% or 0.1 mV of those in the table at every corner and sample it had reached when this page was written. In that run the power bench passed its 30 minute time-out with every core busy and gave no value, so `signoff/zanthra.toml` would end `SIGNOFF FAIL` there. The bench now has 60 minutes, which has not been through a full run. Since the fault of the HD2 row and the charge goal are on the pending list, `signoff/zanthra.toml` can end `SIGNOFF OPEN` at best.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in the clean-clone `.ci/run` of revision 0ff0a7a. In that run `signoff/zanthra.toml` met every row of its spec at every corner and sample (the results table above), and its planted faults failed their rows, the HD2 fault included, but it ended `SIGNOFF FAIL` because the pending list still held the row of that fault as not caught; the next revision removes the row. With the charge goal on the pending list, `signoff/zanthra.toml` can end `SIGNOFF OPEN` at best.
 
 `signoff/pending` lists what is still open:
-- the planted fault of the HD2 row (the source MIM at a tenth of its size) is no longer caught, because with the mid switch drawn the source switch stops conducting at slow and the model bench ends with an error there, while tt and fast meet the row;
 - the project's goal of at most 1.35 pC per transition is missed at fast by 1.352 pC;
-- the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes 2.4 times as long;
+- the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes about 2.4 times as long;
 - the high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V;
 - three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser) and the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model).
 
