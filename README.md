@@ -151,11 +151,11 @@ Run the tests (pytest on the measurement code, then the layouts and `signoff run
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 0ff0a7a took about 44 minutes of wall time on 8 cores (started and ended by the machine's clock; it failed only on a pending row that was no longer needed, so it printed no wall time line): about 30 minutes for the whole-pulser rows, with thirteen bursts at about 10 minutes of ngspice analysis each when thirteen run at once, and 10 minutes for the planted faults. The landing check of revision af65114 had taken 5,983 s, when the bench clock still passed through two analog inverters and set three quarters of a burst's time points (see Simulation time in `doc/design_notes.md`). The 30 minutes aimed for are not reached yet.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 028a2fd, with an empty HOME and nothing else running after its first minutes, passed in 2,486 s (41 minutes) of wall time on 8 cores: about 30 minutes for the whole-pulser rows, with thirteen bursts at about 10 minutes of ngspice analysis each when thirteen run at once, and 10 minutes for the planted faults. The landing check of revision af65114 had taken 5,983 s, when the bench clock still passed through two analog inverters and set three quarters of a burst's time points (see Simulation time in `doc/design_notes.md`). The 30 minutes aimed for are not reached yet.
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, in the clean-clone `.ci/run` of revision 0ff0a7a. In that run `signoff/zanthra.toml` met every row of its spec at every corner and sample (the results table above), and its planted faults failed their rows, the HD2 fault included, but it ended `SIGNOFF FAIL` because the pending list still held the row of that fault as not caught; the next revision removes the row. With the charge goal on the pending list, `signoff/zanthra.toml` can end `SIGNOFF OPEN` at best.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, and `SIGNOFF OPEN` on `signoff/zanthra.toml`, in the clean-clone `.ci/run` of revision 028a2fd. There every row of the whole pulser was met at every corner and sample, with the same figures as the run of 0ff0a7a in the results table above, all three planted faults failed their rows, the HD2 fault included, and the only open item was the charge goal. Only `SIGNOFF PASS` is signed off.
 
 `signoff/pending` lists what is still open:
 - the project's goal of at most 1.35 pC per transition is missed at fast by 1.352 pC;
