@@ -37,7 +37,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 0ff0a7a; later revisions change only the documents. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
+The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 0ff0a7a; later revisions change only the documents and the pending list, and the run of 028a2fd gave the same figures. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
 
 | figure (bench) | limit | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
@@ -159,7 +159,7 @@ make test
 
 `signoff/pending` lists what is still open:
 - the project's goal of at most 1.35 pC per transition is missed at fast by 1.352 pC;
-- the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes about 2.4 times as long;
+- the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes about three times as long;
 - the high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V;
 - three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser) and the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model).
 
