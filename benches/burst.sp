@@ -26,6 +26,9 @@ Rmotional out motional_a 500
 Cmotional motional_a motional_b 5p
 Lmotional motional_b 0 203u
 
+* STEPS
+* The solver's error control sets the steps at every edge; the 2 ns cap holds them on the
+* plateaus and in the idle tail, and at tt gave the burst figures of a 0.5 ns cap within 0.2%.
 .control
 set num_threads=1
 save all

@@ -69,6 +69,7 @@ Aclock_dac [clock_ring] [clock_analog] clock_dac
 .model clock_dac dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 Aclock_adc [clock_analog] [clock_d] clock_adc
 .model clock_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+* a DC path for the bridge node alone; 1 uA at most, from no supply of the IP
 Rclock clock_analog vss 1meg
 
 * SEQUENCER

@@ -76,11 +76,13 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - **The bench clock set the time points.** A burst at tt (four leaves extracted) took 51,101 time points and 1,012 s of analysis. From the end of the burst to the release, 1.4 to 4.35 us, with nothing switching in the pulser, it still took about 8.5 points a nanosecond: the 200 MHz clock of the sequencer model passed through a DAC with 100 ps edges and two thin-oxide inverters before the co-simulation read it, and every edge was resolved in the analog solver. That analog copy drives no node of the IP and no figure. Fed straight from the digital ring, the run took 15,128 points and 224 s with figures within 0.1%, but the Icarus co-simulation cannot step back, and a rejected analog step after a clock event ended in a time-reversal error (3 of them at a 0.5 ns step cap, 17 at 2 ns), which voids a run. The clock now passes once through an analog node with 1 ps edges. With that clock and the step cap raised from 0.5 to 2 ns the run took 11,227 points and 175 s with no error. Against the old run, every burst figure moved by less than 0.2% (edge 6.146 against 6.153 ns, charge 1.1783 against 1.1785 pC, thin-oxide pair 1.80902 against 1.80904 V, idle offset unchanged); these runs were deck copies of `signoff sim signoff/zanthra.toml burst --corner tt`, schematic of the bias generator, the other four leaves extracted. The rails and power benches take the same 2 ns cap.
 
+- **Stale pending row.** The clean-clone `.ci/run` of revision 0ff0a7a met every row and caught every planted fault, and still ended `SIGNOFF FAIL`, because the pending list kept the HD2 fault as not caught and signoff fails a pending row under which nothing fails. Revision 028a2fd removed the row, and its clean-clone `.ci/run` passed in 2,486 s.
+
 - **Transistor HD2 within numerical noise of the agreement row.** The same tt burst gave a transistor HD2 of -53.36 dBc with the old clock, -53.43 and -53.27 dBc with the digital clock at 0.5 and 2 ns, -53.47 and -54.27 dBc with the sharp analog clock at 0.5 and 2 ns, -53.66 dBc at reltol 1e-4 and -53.49 dBc with a 0.1 ns cap. So at reltol 1e-3 the figure moves by up to 0.8 dB with the time steps, and its converged value is about -53.5 to -53.7 dBc. The model gave -50.45 dBc, so the landed 2.96 dB against the 3 dB agreement row was met only through that noise; with the sharp clock at 2 ns the agreement bench gave 3.86 dB (`signoff sim signoff/zanthra.toml agreement --corner tt`).
 
 ## Planted faults
 
-- **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stayed in, listed as not caught. With the bleeder in the model (see Model below), the model bench fits the weakened source switch at slow again, and the fault fails the HD2 row there at -22.29 dBc, with tt and fast at -32.75 dBc at best (fault stage of the clean-clone `.ci/run` of revision 0ff0a7a). The bleeder correction takes about 1 mA out of each switch's measured current at the held levels, which had been booked to the switch; why the slow conduction edge is now found was not traced further.
+- **Source MIM at a tenth, with the mid switch drawn.** The planted fault that draws the source MIM at a tenth of its size used to fail the HD2 row at slow (-23.2 dBc, schematic). With the mid switch extracted, the 528 um source input and the pins driven by the sequencer's output cells, the source input pfet no longer conducts at slow, so the model bench stops with no 10% or 90% point on its conduction edge, which is no catch, and tt and fast meet the row (-27.73 and -32.93 dBc). An eighth of the size still meets the row at slow (-26.35 dBc) and a ninth stops the bench again. A 100 kohm route on low_on stopped the delay fit at slow and tt. The fault stayed in, listed as not caught. With the bleeder in the model (see Model below), the model bench fits the weakened source switch at slow again, and the fault fails the HD2 row there at -22.29 dBc, with tt and fast at -32.75 dBc at best (fault stage of the clean-clone `.ci/run` of revision 0ff0a7a). The bleeder correction takes 0.5 to 1 mA out of each switch's measured current at the levels held 1 or 2 V from its rail, which had been booked to the switch; why the slow conduction edge is now found was not traced further.
 
 ## Model
 
