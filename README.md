@@ -100,13 +100,13 @@ All five blocks are drawn by one klayout.db script each (`layout/`, run by `make
 | charge per switch transition (burst) | at most 1.5 pC | 1.18 pC | | |
 | largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.809 V | | |
 | idle output less vmid (burst, project) | within 50 mV | -5.9 mV | | |
-| largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V |
+| largest 1.8 V device terminal pair during ramps, the startup bench's orders (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V |
 | largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V |
 | bias settling after the last rail (startup) | at most 100 us | 44.5 us | 64.0 us | 34.9 us |
 | bias rails from their designed operating point (startup, project) | at most 50 mV | 2.2 mV | 30.7 mV | 3.0 mV |
 | voltage across the reference resistor (startup, project) | at least 0.2 V | 0.355 V | 0.341 V | 0.365 V |
 
-The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs, from an earlier revision, include the junctions. The bursts at slow and fast with five leaves have not been run on this revision.
+The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs, from an earlier revision, include the junctions. They ran the startup bench's seven orders with 10 us ramps: all three rails together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together (vdd and vmid together, then vhigh, among them). The order vdd, then vmid, then vhigh, each settled before the next, was not run, and with the bias generator extracted it takes the high switch's thin-oxide pair beyond 1.95 V at fast and at ff, -20 C, so the thin-oxide row at start-up is not met with five leaves in that order (see `doc/design_notes.md`). The bursts at slow and fast with five leaves have not been run on this revision.
 
 Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. The MIM share is the footprint of both MIM layers over the block's area. Wiring capacitance, DRC, LVS and the rows come from `signoff run signoff/BLOCK.toml` on this revision.
 
@@ -133,7 +133,7 @@ The plots are drawn from the GDS by `scripts/plot_layout.py` (`make layout_plots
 
 ### HD2 at the rail crossings
 
-`make hd2_sweep` fits the model at the two rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, each at its slow or fast process and at tt) and sweeps the high and low width in 5 ns steps. With the default 70 ns every crossing meets -26 dBc (by 0.5 dB at the narrowest), and widths below 70 ns miss at some or all of them. The table is in `doc/hd2_sweep.md`.
+`make hd2_sweep` fits the model at the two rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, each at its slow or fast process and at tt) and sweeps the high and low width in 5 ns steps. With the default 70 ns the four crossings that the sweep ran meet -26 dBc (by 0.5 dB at the narrowest): vhigh 9.5 V with vmid 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Widths below 70 ns miss at some or all of them. With vhigh 9.5 V and vmid 5.25 V at 85 C (ff at 1.89 V, ss at 1.71 V) the default setting misses the row, and no run of the project's own gives its figure yet. The table is in `doc/hd2_sweep.md`.
 
 ## Running
 

@@ -100,7 +100,7 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | last enable edge until out stays within 10 mV of rest | | 0.87 us | 0.96 us | 0.96 us | | burst, extracted |
 | level-shifter gate droop | 20 us after a recharge, 85 C | 0.83 mV | 0.83 mV | 2.39 mV | at most 0.1 V | droop, extracted |
 | average power, all rails | 5 kHz bursts, tt | | 0.236 mW | | at most 0.4 mW | power, extracted |
-| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, each rail first and last, recharge low and high | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
+| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, all three together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together, recharge low and high, bias generator as a schematic (see below) | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
 | largest g5v0d10v5 gate-source during power-up | the same | 3.02 V | 3.06 V | 3.08 V | at most 5.5 V | startup, extracted |
 | bias settling after the last rail | within 50 mV | 33.1 us | 41.0 us | 59.5 us | at most 100 us | startup, extracted |
 | bias rails from their designed operating point | end of every order | 1.9 mV | 1.9 mV | 30.8 mV | at most 50 mV (project) | startup, extracted |
@@ -115,13 +115,13 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
 | routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
 
-"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
+"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up figures are not met with the bias generator extracted as well: vdd, then vmid, then vhigh, each settled before the next, takes the high switch's clamp nfet and input pfet beyond 1.95 V at fast and at ff, -20 C, because the drawn wiring on the bias generator's high-domain resistor node holds the clamp rail back while vhigh rises. This order is not among those of the startup bench, and the project's own run of it has not been made yet. At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
 
 HD2 is taken over a rectangular window of exactly four periods (800 ns) that starts at the first sink-off edge, the start of the first high segment, after the 30 ns opening mid segment. Windows started a few ns either side of it give figures several dB apart on the transistor waveform, so the window belongs with the figure.
 
 The largest voltage across a MIM is that of the high coupler, which holds vhigh less the driver level. The kit's device documentation gives the MIM model's range as 0 to 5.0 V across the plates (MiM capacitor, spice model information). The technique of the specification, one MIM per shifted gate driven from the vdd domain, needs this, and no series pair of the two MIM layers brings both dielectrics under 5.0 V at 10.5 V. The sink and source couplers hold vmid, up to 5.25 V at fast. This is listed as open.
 
-At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal. At an earlier revision (high and low switches extracted, 624 um inputs) the model gave -26.5 to -28.3 dBc there with the default 70 ns high and low segments, and shorter segments missed the row. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`, and it was not run again on this revision.
+At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal. At an earlier revision (high and low switches extracted, 624 um inputs) the model gave -26.5 to -28.3 dBc with the default 70 ns high and low segments at the crossings that the sweep ran: 9.5 V with 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Shorter segments missed the row. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`, and it was not run again on this revision. With vhigh 9.5 V and vmid 5.25 V at 85 C (ff at 1.89 V, ss at 1.71 V) the default setting misses the row by a few tenths of a dB, in the model and in the transistor burst, because hot switches add their own level and edge asymmetry to the rails' imbalance. Neither case is in the sweep or in the sign-off run, so no figure of the project's own is given for it yet.
 
 ## Curves
 
@@ -190,5 +190,6 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 | clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic, earlier revision | the class-A bias followers run in subthreshold |
 | clamp offset in the pulser | 1.401 V (clamp_low, fast) | 1.2 to 1.35 V (architecture budget) | startup, extracted | the off switches' leakage loads the class-A followers |
 | HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model, earlier revision | the unequal excursions weigh more in shorter segments |
+| HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, default 70 ns segments | misses by a few tenths of a dB at ff, 1.89 V and at ss, 1.71 V (no run of the project's own yet) | at most -26 dBc | not yet run by the project | the switches' own level and edge asymmetry when hot adds to the rails' imbalance |
 
 The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a.

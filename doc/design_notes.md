@@ -36,6 +36,8 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Level-shift sources widened the spread of Vc.** Uncascoded sources into the resistor nodes moved Vc with the rails through drain-voltage effects (139 to 144 mV spread over the corners). They are cascoded, which brings the spread to 114 to 118 mV.
 - **Clamp rails under load (open).** A 10 uA load moves a clamp rail by 88 to 113 mV, and five 2 pC pulses by 129 to 166 mV, against the 50 mV aimed for. The class-A followers run at 2 to 4 uA in subthreshold, where the thick devices' slope factor is about 2. A current-feedback follower would cut this about fivefold, but it needs a buffered reference node and is not built.
 
+- **Clamp rail lagging vhigh with the drawn wiring (open).** With all five leaves extracted and vdd, then vmid, then vhigh ramped over 10 us each, every rail settled before the next, the high switch's clamp nfet and input pfet see vhigh less clamp_high, which peaks at the end of the vhigh ramp above 1.95 V at fast and at ff, -20 C. The resistor node ah and the follower gate bh track vhigh only through their MIMs and RH, and the layout adds about 0.18 pF of wiring from ah and 0.14 pF from bh to vss and to other rails, so once the bias currents run they fall behind vhigh and the follower pulls clamp_high down with them. The startup bench's orders ramp vhigh while the bias currents are still starting, and the whole-pulser benches simulate the bias generator's schematic, which has no wiring, so neither showed it.
+
 ## Well junction model
 
 - **Clamp rails held 4.3 V off after power-up.** In the startup bench at tt, clamp_high came to rest 4.29 V below vhigh and clamp_source 3.14 V below vmid, and the high input pfet and its clamp saw 4.3 V. No device carried the current that held the rails down. The PDK's pw2dn junction has a series resistance of 900e-12 per unit area, about 36 pohm at 25 um2, and the rounding at that internal node left a false conductance of about 1.5 uS from each clamp rail to ground, whose sign follows the pivot order. The p-well junctions of the two clamps now use a local diode model with the PDK's pw2dn parameters (corner parameters included) and no series resistance. Current and capacitance match the PDK's model at -20, 27 and 85 C. The ps2dn junctions keep the PDK's model, because every one of them has its anode on vss, where the same rounding error is a few pA.
