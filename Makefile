@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= burst
 CORNER ?= tt
 
-.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots layout_plots five_leaves
+.PHONY: all rtl layout burst bench unit test clean crossings hd2_sweep plots layout_plots five_leaves ramp_sweep
 
 all: rtl layout
 
@@ -57,6 +57,13 @@ clean:
 five_leaves: rtl layout
 	signoff sim offline/five_leaves.toml burst startup --corner tt,slow,fast --samples 0 -j 6 --out build/five_leaves \
 	    > build/five_leaves.log 2>&1; echo "exit status $$?" >> build/five_leaves.log
+
+# VHIGH RAMP TIMES
+# Outside CI. The bias generator's ramp bench at fast with vhigh ramping last over 1 to 100 us, without the loss.
+ramp_sweep: rtl layout
+	signoff sim signoff/cascode_bias.toml bias_ramp --corner fast --samples 0 --at temp=85 --at depth=0 \
+	    --at high_ramp=1u,3u,10u,30u,100u -j 5 --out build/ramp_sweep > build/ramp_sweep.log 2>&1; \
+	    echo "exit status $$?" >> build/ramp_sweep.log
 
 # CROSSINGS
 # Outside CI. A run that fails is recorded in its log with the exit status, and the make goes on.

@@ -9,7 +9,7 @@
 
 .param ramp=10u high_ramp=10u
 .param vdd_start=0 mid_start=50u high_start=110u
-.param loss=30u return=1u
+.param loss=30u return=1u depth=1
 .param loss_start={high_start + high_ramp + 100u}
 .param back={loss_start + 2*return + loss}
 .csparam high_start={high_start}
@@ -19,11 +19,12 @@
 
 * RAILS
 * vdd, then vmid, then vhigh, each ramp starting once the bias has settled from the one before.
-* vhigh then falls over 1 us, stays away for 30 us and returns over 1 us.
+* vhigh then falls over 1 us, stays away for 30 us and returns over 1 us. depth=0 leaves the loss out.
 Vvdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 Vvmid vmid 0 pwl(0 0 {mid_start} 0 {mid_start + ramp} {vmid})
 Vvhigh vhigh 0 pwl(0 0 {high_start} 0 {high_start + high_ramp} {vhigh} {loss_start} {vhigh}
-+ {loss_start + return} 0 {loss_start + return + loss} 0 {loss_start + 2*return + loss} {vhigh})
++ {loss_start + return} {vhigh*(1 - depth)} {loss_start + return + loss} {vhigh*(1 - depth)}
++ {loss_start + 2*return + loss} {vhigh})
 
 * LOGIC
 * the high enable low and recharge high, through the routed sequencer's output cells
@@ -64,6 +65,11 @@ set num_threads=1
 save high_offset source_offset sink_offset low_offset gate_lag
 
 tran 20n $&stop 0 100n
+let last = time[length(time) - 1]
+if last < stop - 1n
+  echo "ERROR: the transient stopped at $&last s"
+  quit 1
+end
 
 * WORST OF EACH RAIL
 * Every measure starts beyond any real figure, so a measure that fails shows as an error.

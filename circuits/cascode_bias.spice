@@ -88,16 +88,19 @@ XCKQa zq vmid sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28
 XCKQb vmid zq sky130_fd_pr__cap_mim_m3_2 W=28.28 L=28.28
 XMUPQ pbq pbq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=20 L=8 nf=1 as=10 ad=10 ps=41 pd=41 ; one finger biases the helper
 XMDMD vmid vmd vmd vmd sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 as=10 ad=10 ps=41 pd=41 ; blocking diode vmd -> vmid, p-well and deep n-well on vmd
+XMVD vdd vdd vmd vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 as=2 ad=2 ps=9 pd=9 ; holds vmd above vss when vhigh collapses and the followers pull it down, so its deep n-well stays off
 
 * Every MIM of the block is a cap_mim_m3_1 under a cap_mim_m3_2 of the same size, in parallel, with met3 and met5 on one
 * node, so each capacitance takes half the footprint of a single layer.
 
 * HIGH
 * clamp_high = vhigh - Vc, gate_high = clamp_high - Vsg of the replica. Every rail and resistor node here and below is
-* decoupled to its own reference rail, so it follows that rail during a ramp. This is the power-up clamp.
+* decoupled to its own reference rail, so it follows that rail during a ramp. This is the power-up clamp. The
+* resistor nodes and follower gates below a ramping rail carry about ten times their wiring to other rails,
+* because the wiring holds them back while the bias currents run and the follower drags the clamp rail with them.
 XRH vhigh ah vss sky130_fd_pr__res_xhigh_po W=0.35 L=325.2 ; Vc at 0.6 uA
-XCAH0a ah vhigh sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
-XCAH0b vhigh ah sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
+XCAH0a ah vhigh sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 ; 5 pF across the resistor, ten times the node's wiring and junctions to other rails
+XCAH0b vhigh ah sky130_fd_pr__cap_mim_m3_2 W=35.36 L=35.36
 XMRH ch ch ah vhigh sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 nf=5 as=50 ad=50 ps=205 pd=205 ; cascode replica, 0.1 uA at 1 nA/um, n-well on vhigh
 XMDH dh dh ch ch sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; gate level shift, 0.1 uA
 XMNH1 kh1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA through the replica
@@ -110,8 +113,8 @@ XMXH bh bh ah ah sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd
 XMNH3 kh3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA
 XMKH3 bh vdd kh3 kh3 sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=2 as=20 ad=20 ps=82 pd=82 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
 XMJH3 vdd kh3 kh3 kh3 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds kh3 within a junction of vdd while vdd is absent
-XCBH0a bh vhigh sky130_fd_pr__cap_mim_m3_1 W=11.31 L=11.31 ; holds the follower gate against rail kicks
-XCBH0b vhigh bh sky130_fd_pr__cap_mim_m3_2 W=11.31 L=11.31
+XCBH0a bh vhigh sky130_fd_pr__cap_mim_m3_1 W=15.99 L=15.99 ; 1 pF, holds the follower gate against rail kicks and its wiring
+XCBH0b vhigh bh sky130_fd_pr__cap_mim_m3_2 W=15.99 L=15.99
 XMFH vmd bh clamp_high clamp_high sky130_fd_pr__pfet_g5v0d10v5 W=400 L=1 nf=20 as=200 ad=200 ps=820 pd=820 ; twenty copies of MXH at 2 uA, sinks into vmd
 XMPH1a clamp_high pbh vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; 2 uA
 XMGH vmd dh gate_high gate_high sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=10 as=100 ad=100 ps=410 pd=410 ; ten copies of MDH at 1 uA
@@ -132,8 +135,8 @@ XCGH3b vhigh gate_high sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
 * SOURCE
 * clamp_source = vmid - Vc, gate_source = clamp_source - Vsg of the replica
 XRO vmid ao vss sky130_fd_pr__res_xhigh_po W=0.35 L=324 ; Vc at 0.6 uA
-XCAO0a ao vmid sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
-XCAO0b vmid ao sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
+XCAO0a ao vmid sky130_fd_pr__cap_mim_m3_1 W=29.94 L=29.94 ; 3.5 pF, for a vmid ramp of half the swing
+XCAO0b vmid ao sky130_fd_pr__cap_mim_m3_2 W=29.94 L=29.94
 XMRO co co ao vmid sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 nf=5 as=50 ad=50 ps=205 pd=205 ; cascode replica, 0.1 uA at 1 nA/um, n-well on vmid
 XMDO do do co co sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd=41 ; gate level shift, 0.1 uA
 XMNO1 ko1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA through the replica
@@ -146,8 +149,8 @@ XMXO bo bo ao ao sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=1 as=10 ad=10 ps=41 pd
 XMNO3 ko3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=20 ad=20 ps=82 pd=82 ; 0.1 uA
 XMKO3 bo vdd ko3 ko3 sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=2 as=20 ad=20 ps=82 pd=82 ; cascode on vdd, so the sink's drain stays low (impact ionisation)
 XMJO3 vdd ko3 ko3 ko3 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 as=0.5 ad=0.5 ps=3 pd=3 ; holds ko3 within a junction of vdd while vdd is absent
-XCBO0a bo vmid sky130_fd_pr__cap_mim_m3_1 W=11.31 L=11.31 ; holds the follower gate against rail kicks
-XCBO0b vmid bo sky130_fd_pr__cap_mim_m3_2 W=11.31 L=11.31
+XCBO0a bo vmid sky130_fd_pr__cap_mim_m3_1 W=15.99 L=15.99 ; 1 pF, as on bh
+XCBO0b vmid bo sky130_fd_pr__cap_mim_m3_2 W=15.99 L=15.99
 XMFO vss bo clamp_source clamp_source sky130_fd_pr__pfet_g5v0d10v5 W=400 L=1 nf=20 as=200 ad=200 ps=820 pd=820 ; twenty copies of MXO at 2 uA, sinks into vss
 XMPO1a clamp_source pbq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 W=800 L=8 nf=40 as=400 ad=400 ps=1640 pd=1640 ; 2 uA from vmid
 XMGO vss do gate_source gate_source sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=10 as=100 ad=100 ps=410 pd=410 ; ten copies of MDO at 1 uA
@@ -169,8 +172,8 @@ XCGO3b vmid gate_source sky130_fd_pr__cap_mim_m3_2 W=45.96 L=45.96
 * clamp_sink = vmid + Vc, gate_sink = clamp_sink + Vgs of the replica. The follower gates here and in LOW take 0.2 and
 * 0.4 uA so they charge in a few microseconds at power-up, and every branch into the resistor is cascoded.
 XRS as vmid vss sky130_fd_pr__res_xhigh_po W=0.35 L=327.7 ; Vc at 0.6 uA
-XCAS0a as vmid sky130_fd_pr__cap_mim_m3_1 W=22.63 L=22.63 ; 2 pF across the resistor
-XCAS0b vmid as sky130_fd_pr__cap_mim_m3_2 W=22.63 L=22.63
+XCAS0a as vmid sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 ; 5 pF, so the followers' gate-drain charge from a vhigh ramp moves it little
+XCAS0b vmid as sky130_fd_pr__cap_mim_m3_2 W=35.36 L=35.36
 XMRSa cs cs as vmid sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; cascode replica, four 10 um fingers as the cascode's at 5 nA/um, p-well on vmid
 XMRSb cs cs as vmid sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; as XMRSa
 XMRSc cs cs as vmid sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 as=5 ad=5 ps=21 pd=21 ; as XMRSa

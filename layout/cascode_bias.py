@@ -40,7 +40,7 @@ NBQ_MIRROR = [("nh", 20, 8, 1, "vss", "vss", "vss"), ("nh", 800, 8, 40, "clamp_l
               ("nh", 800, 8, 40, "clamp_low", "nbq", "vss"), ("nh", 20, 8, 1, "vss", "vss", "vss")]
 LOW_REPLICA = ([("nh", 10, 0.5, 1, "vss", "vss", "vss")] + [("nh", 10, 0.5, 1, "cl", "cl", "al")] * 4
                + [("nh", 10, 0.5, 1, "vss", "vss", "vss"), ("nh", 60, 1, 3, "kb", "nb", "vss"),
-                  ("nh", 60, 1, 3, "kq", "nbq", "vss")])
+                  ("nh", 60, 1, 3, "kq", "nbq", "vss"), ("nh", 4, 0.5, 1, "vdd", "vdd", "vmd")])
 PBH_MIRROR = [("ph", 20, 8, 1, "vhigh", "vhigh", "vhigh"), ("ph", 800, 8, 40, "clamp_high", "pbh", "vhigh"),
               ("ph", 120, 8, 6, "pbhd", "pbh", "vhigh"), ("ph", 20, 8, 1, "pbh", "pbh", "vhigh"),
               ("ph", 400, 8, 20, "gate_high", "pbh", "vhigh"), ("ph", 20, 8, 1, "vhigh", "vhigh", "vhigh"),
@@ -122,8 +122,8 @@ MIMS = ([(70.71, "clamp_high", "vhigh")] * 2 + [(70.71, "clamp_source", "vmid")]
         + [(45.96, "gate_high", "vhigh")] * 4 + [(45.96, "gate_source", "vmid")] * 4
         + [(45.96, "gate_sink", "vmid")] * 4 + [(45.96, "gate_low", "vss")] * 4
         + [(28.28, "zh", "vhigh"), (28.28, "zm", "vmid"), (28.28, "zq", "vmid")]
-        + [(22.63, "ah", "vhigh"), (22.63, "ao", "vmid"), (22.63, "as", "vmid"), (22.63, "al", "vss")]
-        + [(11.31, "bh", "vhigh"), (11.31, "bo", "vmid"), (11.31, "bs", "vmid"), (11.31, "bl", "vss")])
+        + [(35.36, "ah", "vhigh"), (29.94, "ao", "vmid"), (35.36, "as", "vmid"), (22.63, "al", "vss")]
+        + [(15.99, "bh", "vhigh"), (15.99, "bo", "vmid"), (11.31, "bs", "vmid"), (11.31, "bl", "vss")])
 
 d = None
 blocked = []    # (x1, y1, x2, y2, clearance) of met4 that a spine keeps away from
