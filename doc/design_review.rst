@@ -172,3 +172,8 @@ The landed design, with the high and low switches drawn, was reviewed again by r
      - Receive timing
      - None in the mid switch.
      - The burst prints the time from the last edge until out stays within 10 mV of its rest (``quiet_after_edge_us``).
+   * - V10
+     - With the bias generator extracted, vhigh ramping last took vhigh less clamp_high to 2.24 V (ff, -20 C).
+     - Thin-oxide rating
+     - More MIM on the resistor nodes and follower gates, and vmd held above vss.
+     - ``bias_ramp`` rows.

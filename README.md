@@ -89,7 +89,7 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 ### Drawn blocks
 
-All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up and the phase margin of its three helper loops. The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each beside two or three other runs, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
+All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up, the phase margin of its three helper loops, and, with the high switch as its load, each clamp rail's distance from its reference rail while vdd, then vmid, then vhigh ramp over 10 us, each settled before the next, and while vhigh is lost for 30 us and returns over 1 us (`bias_ramp`, at tt, slow, fast and ff at -20 C). The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each beside two or three other runs, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
 
 `make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner C --samples 0`, one corner at a time. The tt burst came from `signoff sim offline/five_leaves.toml burst --corner tt --samples 0` on revision 0ff0a7a, with the junctions, the bench clock on one sharp analog node and the 2 ns step cap.
 
@@ -106,7 +106,17 @@ All five blocks are drawn by one klayout.db script each (`layout/`, run by `make
 | bias rails from their designed operating point (startup, project) | at most 50 mV | 2.2 mV | 30.7 mV | 3.0 mV |
 | voltage across the reference resistor (startup, project) | at least 0.2 V | 0.355 V | 0.341 V | 0.365 V |
 
-The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs, from an earlier revision, include the junctions. They ran the startup bench's seven orders with 10 us ramps: all three rails together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together (vdd and vmid together, then vhigh, among them). The order vdd, then vmid, then vhigh, each settled before the next, was not run, and with the bias generator extracted it takes the high switch's thin-oxide pair beyond 1.95 V at fast and at ff, -20 C, so the thin-oxide row at start-up is not met with five leaves in that order (see `doc/design_notes.md`). The bursts at slow and fast with five leaves have not been run on this revision.
+The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs, from an earlier revision, include the junctions. They ran the startup bench's seven orders with 10 us ramps: all three rails together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together (vdd and vmid together, then vhigh, among them). The order vdd, then vmid, then vhigh, each settled before the next, is not among them. The bias generator's own configuration runs it with the block extracted and the high switch as its load (`bias_ramp`), and it is recorded over vhigh ramp times below. The bursts at slow and fast with five leaves have not been run on this revision.
+
+`make ramp_sweep` (run once on revision 89867e2) runs the bias generator's ramp bench at fast (85 C) with vhigh ramping last, after vdd and vmid have settled, over 1 to 100 us and without the loss (bias generator extracted, high switch schematic). Each figure is the largest distance over the run, on the side that stresses the thin-oxide devices. The high gate's lag is the input pfet's gate-source and is listed in `signoff/pending`.
+
+| vhigh ramp | vhigh less clamp_high | vmid less clamp_source | clamp_sink less vmid | clamp_low | vhigh less the high gate |
+|---|---|---|---|---|---|
+| 1 us | 1.382 V | 1.452 V | 1.361 V | 1.562 V | 2.826 V |
+| 3 us | 1.410 V | 1.452 V | 1.361 V | 1.562 V | 2.131 V |
+| 10 us | 1.568 V | 1.452 V | 1.360 V | 1.540 V | 1.466 V |
+| 30 us | 1.690 V | 1.452 V | 1.372 V | 1.511 V | 0.995 V |
+| 100 us | 1.560 V | 1.452 V | 1.493 V | 1.430 V | 0.637 V |
 
 Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. The MIM share is the footprint of both MIM layers over the block's area. Wiring capacitance, DRC, LVS and the rows come from `signoff run signoff/BLOCK.toml` on this revision.
 
@@ -116,8 +126,8 @@ Sizes and MIM shares are printed from the GDS by `scripts/layout_summary.py`. Th
 | low_switch | 43.8 x 42.2 um | 1,848 um2 | 3% | 251 fF | clean, match | edge 4.31 / 4.08 / 5.02 ns; 1.8 V pair 1.806 / 1.723 / 1.909 V |
 | mid_switch | 304.2 x 74.8 um | 22,766 um2 | 21% | 2,186 fF | clean, match | sink edge 4.26 / 4.11 / 4.93 ns; source edge 5.01 / 5.33 / 5.07 ns; 1.8 V pair 1.808 / 1.719 / 1.898 V |
 | recharge_shifter | 145.1 x 165.5 um | 24,019 um2 | 5% | 730 fF | clean, match | 1.8 V pair 1.800 / 1.710 / 1.890 V; g5v0d10v5 gate-source 1.57 / 1.62 / 1.65 V; least charge drive 1.33 / 1.42 / 1.24 V |
-| cascode_bias | 1004.9 x 440.9 um | 443,028 um2 | 18% | 33,383 fF | clean, match | rail offset 0.016 / 0.030 / 0.017 V; settling 44.5 / 56.4 / 35.0 us; helper phase margin 53.8 / 53.5 / 53.1 degrees |
-| core sum, five blocks | | 498,749 um2 | 18% | 37,701 fF | | |
+| cascode_bias | 1006.6 x 449.5 um | 452,419 um2 | 18% | 33,797 fF | clean, match | rail offset 0.018 / 0.030 / 0.017 V; settling 66.5 / 84.9 / 55.6 us; helper phase margin 52.3 / 52.3 / 51.9 degrees; clamp offset through the ramps 1.482 / 1.417 / 1.568 V (1.642 V at ff, -20 C) |
+| core sum, five blocks | | 508,139 um2 | 18% | 38,115 fF | | |
 
 ![High switch](doc/layout_high_switch.png)
 ![Low switch](doc/layout_low_switch.png)
@@ -162,6 +172,7 @@ make test
 - the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes about three times as long;
 - the high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V;
 - three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser) and the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model).
+- the high input gate falls up to 2.8 V behind vhigh when vhigh ramps or returns within a few microseconds, since the charge pfet is sized for 10 us ramps.
 
 The other goals are met: every 1.8 V pair within 1.92 V in the burst and at start-up, and HD2 at or below -40 dBc at every corner. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.
 

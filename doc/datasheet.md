@@ -100,7 +100,8 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | last enable edge until out stays within 10 mV of rest | | 0.87 us | 0.96 us | 0.96 us | | burst, extracted |
 | level-shifter gate droop | 20 us after a recharge, 85 C | 0.83 mV | 0.83 mV | 2.39 mV | at most 0.1 V | droop, extracted |
 | average power, all rails | 5 kHz bursts, tt | | 0.236 mW | | at most 0.4 mW | power, extracted |
-| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, all three together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together, recharge low and high, bias generator as a schematic (see below) | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
+| largest 1.8 V terminal pair during power-up | rails ramping in 10 us, all three together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together, recharge low and high, bias generator as a schematic | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
+| largest clamp rail distance from its reference rail during power-up | vdd, then vmid, then vhigh over 10 us each, each settled before the next, then vhigh lost for 30 us and returned over 1 us, high switch as the load | 1.417 V | 1.482 V | 1.568 V (1.642 V at -20 C) | at most 1.95 V (project) | bias_ramp, bias generator extracted |
 | largest g5v0d10v5 gate-source during power-up | the same | 3.02 V | 3.06 V | 3.08 V | at most 5.5 V | startup, extracted |
 | bias settling after the last rail | within 50 mV | 33.1 us | 41.0 us | 59.5 us | at most 100 us | startup, extracted |
 | bias rails from their designed operating point | end of every order | 1.9 mV | 1.9 mV | 30.8 mV | at most 50 mV (project) | startup, extracted |
@@ -115,7 +116,7 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
 | routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
 
-"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up figures are not met with the bias generator extracted as well: vdd, then vmid, then vhigh, each settled before the next, takes the high switch's clamp nfet and input pfet beyond 1.95 V at fast and at ff, -20 C, because the drawn wiring on the bias generator's high-domain resistor node holds the clamp rail back while vhigh rises. This order is not among those of the startup bench, and the project's own run of it has not been made yet. At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
+"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up rows cover 10 us ramps in the orders named. The clamp rails were also run at fast with vhigh ramping last over 1 to 100 us (`make ramp_sweep`, README), where the largest distance is 1.69 V at 30 us. Ramps faster than about 5 us take the high input gate more than 1.95 V behind vhigh (listed below). At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
 
 HD2 is taken over a rectangular window of exactly four periods (800 ns) that starts at the first sink-off edge, the start of the first high segment, after the 30 ns opening mid segment. Windows started a few ns either side of it give figures several dB apart on the transistor waveform, so the window belongs with the figure.
 
@@ -158,8 +159,8 @@ A 5 MHz burst needs the high and low segment and the mid segment to add up to 10
 | low_switch | 43.8 x 42.2 um | 1,848 um2 | 3% | 251 fF | clean, match |
 | mid_switch | 304.2 x 74.8 um | 22,766 um2 | 21% | 2,186 fF | clean, match |
 | recharge_shifter | 145.1 x 165.5 um | 24,019 um2 | 5% | 730 fF | clean, match |
-| cascode_bias | 1004.9 x 440.9 um | 443,028 um2 | 18% | 33,383 fF | clean, match |
-| core, five blocks | | 498,749 um2 | 18% | 37,701 fF | |
+| cascode_bias | 1006.6 x 449.5 um | 452,419 um2 | 18% | 33,797 fF | clean, match |
+| core, five blocks | | 508,139 um2 | 18% | 38,115 fF | |
 
 Every block is drawn by its own script in `layout/`, and the figures come from `signoff run signoff/BLOCK.toml` on this revision (Magic extraction, capacitance only). The MIM share is the footprint of both MIM layers over the block's area, printed by `scripts/layout_summary.py`. The blocks are not yet placed together, so the wiring between them is estimated in the pulser netlist. The bias generator is simulated from its schematic in the whole-pulser benches.
 
@@ -190,6 +191,7 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 | clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic, earlier revision | the class-A bias followers run in subthreshold |
 | clamp offset in the pulser | 1.401 V (clamp_low, fast) | 1.2 to 1.35 V (architecture budget) | startup, extracted | the off switches' leakage loads the class-A followers |
 | HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model, earlier revision | the unequal excursions weigh more in shorter segments |
+| high input gate behind vhigh during a fast vhigh ramp | 2.83 V (1 us ramp), 2.78 V (1 us return after a loss), fast | at most 1.95 V | bias_ramp and `make ramp_sweep`, bias generator extracted, high switch schematic | the charge pfet slews the high coupler for 10 us ramps |
 | HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, default 70 ns segments | misses by a few tenths of a dB at ff, 1.89 V and at ss, 1.71 V (no run of the project's own yet) | at most -26 dBc | not yet run by the project | the switches' own level and edge asymmetry when hot adds to the rails' imbalance |
 
 The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a.

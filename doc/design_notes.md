@@ -36,7 +36,9 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Level-shift sources widened the spread of Vc.** Uncascoded sources into the resistor nodes moved Vc with the rails through drain-voltage effects (139 to 144 mV spread over the corners). They are cascoded, which brings the spread to 114 to 118 mV.
 - **Clamp rails under load (open).** A 10 uA load moves a clamp rail by 88 to 113 mV, and five 2 pC pulses by 129 to 166 mV, against the 50 mV aimed for. The class-A followers run at 2 to 4 uA in subthreshold, where the thick devices' slope factor is about 2. A current-feedback follower would cut this about fivefold, but it needs a buffered reference node and is not built.
 
-- **Clamp rail lagging vhigh with the drawn wiring (open).** With all five leaves extracted and vdd, then vmid, then vhigh ramped over 10 us each, every rail settled before the next, the high switch's clamp nfet and input pfet see vhigh less clamp_high, which peaks at the end of the vhigh ramp above 1.95 V at fast and at ff, -20 C. The resistor node ah and the follower gate bh track vhigh only through their MIMs and RH, and the layout adds about 0.18 pF of wiring from ah and 0.14 pF from bh to vss and to other rails, so once the bias currents run they fall behind vhigh and the follower pulls clamp_high down with them. The startup bench's orders ramp vhigh while the bias currents are still starting, and the whole-pulser benches simulate the bias generator's schematic, which has no wiring, so neither showed it.
+- **Clamp rails lagging a rail ramp with the drawn wiring.** With the bias generator extracted and vdd, then vmid, then vhigh ramped over 10 us each, every rail settled before the next, vhigh less clamp_high peaked at the end of the vhigh ramp at 2.199 V at fast, 2.242 V at ff, -20 C and 1.966 V at tt, -20 C (`bias_ramp` bench in `signoff/cascode_bias.toml`, the high switch as its load). The resistor node ah and the follower gate bh track vhigh only through their MIMs. Besides the drawn wiring to vss and other rails, they charge the follower gates through the level-shift diodes, so while the bias currents run they fall behind vhigh, and MFH pulls clamp_high down with them. The same bench with 30 us ramps at ff, -20 C took clamp_sink 1.979 V above vmid, because the vhigh ramp couples through the sink followers' gate-drain capacitance into the resistor node as. We tried each remedy on the extracted netlist at fast first. Three times the ah branch current with a third of RH gave 2.26 V and twice gave 2.21 V, since the lag does not come from RH. 1 pF more on bh alone gave 1.96 V and 3 pF more on ah alone 1.57 V. The fix takes ah and as to 5 pF, ao to 3.5 pF, and bh and bo to 1 pF. The bench's largest clamp offset, vhigh loss included, is now 1.568 V at fast (clamp_high), 1.642 V at ff, -20 C, 1.482 V at tt and 1.417 V at slow (clamp_low, which rises about 0.25 V while vhigh ramps). The cost is settling, 66.5 / 84.9 / 55.6 us at tt / slow / fast against 44.5 / 56.4 / 35.0 us before, and about 1.5 degrees of helper margin.
+- **vmd below vss when vhigh collapses.** The bench's vhigh loss stopped ngspice at tt. A collapse pulls clamp_high and gate_high below vss through their MIMs, and the high followers pull vmd after them, until the kit's deep n-well junction of the vmd dump diode nears 0.27 V forward, where ngspice stalls. Moving that deep n-well to vmid put a p-well junction into forward bias whenever the followers dump, and the pulser's start-up then stopped with a time step too small at slow (vmid last, `recharge` low). A 4 um vdd-gated nfet (XMVD) now holds vmd above vss during a collapse, and it is off whenever vmd is above vdd.
+- **High gate behind a fast vhigh ramp (open).** The same bench prints how far the high input gate falls behind vhigh. A 1 us return after the loss gives 2.78 V at fast, and a vhigh-last ramp gives 2.83 V over 1 us and 2.13 V over 3 us (`make ramp_sweep`), against 1.95 V. The charge pfet was sized to slew the MIM at 1 V/us. 10 us ramps give 1.47 V.
 
 ## Well junction model
 

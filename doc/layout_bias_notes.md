@@ -4,7 +4,7 @@ The bias generator is drawn by one klayout.db script on the shared layer table a
 
 ## Rows and wells
 
-Items are packed tallest first, and widest first within 10 um of height, each into the first row with room. The 70.71 um, 45.96 um and 28.28 um MIM pairs and the resistor bank fill the two lowest rows, with four device groups at the end of the second. The device groups fill the six rows above, with the 22.63 um and 11.31 um pairs between them.
+Items are packed tallest first, and widest first within 10 um of height, each into the first row with room. The 70.71 um, 45.96 um and 28.28 um MIM pairs and the resistor bank fill the two lowest rows, with four device groups at the end of the second. The device groups fill the six rows above, with the smaller pairs of the resistor nodes and follower gates (35.36 um down to 11.31 um) between them.
 
 - Devices are grouped by body, each group in its own vss guard ring: thin nfets on the substrate, the vdd n-well, thick nfets on the substrate, the vhigh, vmid and vhs n-wells, and one n-well for each other pfet body (16 of them, the pbh well holding XMHPH and the three XMLH diodes).
 - An nfet whose p-well is off vss sits in a p-well pocket over a deep n-well, and the deep n-well and its n-well ring are tied to the p-well's net. There are 23 pockets: the vmid pocket of the nbm mirror, the vmid pocket of the sink replica, and one for each other body (kh, ks, km2, kmq, kh1 to kh3, ko1 to ko3, vhigh, vmd, nbm, cs, as, cl, al, clamp_sink, gate_sink, clamp_low, gate_low).
@@ -40,30 +40,31 @@ Bars join alternately at the right and the left. Every head reaches its own met2
 
 ## MIM pairs
 
-Each schematic pair is one stack of the same size: capm on met3 under met4, and cap2m on met4 under met5. The met4 plate is the signal node (clamp, gate, z or a, b node), and met3 and met5 are the rail. The met3 plate reaches 4.5 um past the right edge under a met4 island 1.36 um from the met4 plate, where a via3 and a via4 join met3 to met5 and the rail's riser leaves. There are 35 pairs, and the MIM footprint is 78,756 um2.
+Each schematic pair is one stack of the same size: capm on met3 under met4, and cap2m on met4 under met5. The met4 plate is the signal node (clamp, gate, z or a, b node), and met3 and met5 are the rail. The met3 plate reaches 4.5 um past the right edge under a met4 island 1.36 um from the met4 plate, where a via3 and a via4 join met3 to met5 and the rail's riser leaves. There are 35 pairs, and the MIM footprint is 80,872 um2.
 
 ## Results
 
 | figure | value |
 |---|---|
-| size | 1004.9 x 440.9 um |
-| area | 443,028 um2 |
+| size | 1006.6 x 449.5 um |
+| area | 452,419 um2 |
 | MIM share | 18% |
-| wiring | 33,383 fF |
+| wiring | 33,797 fF |
 
 Wiring is Magic's capacitance-only extraction. Much of it is the met4-over-met3 and met5-over-met4 overlap that Magic counts as wiring across every MIM, and the largest pairs are vmid to vss and the rails to their clamp and gate rails. The helper drains carry 146 fF (nbmd), 212 fF (pbhd) and 187 fF (pbqd).
 
 | row | limit | tt | slow | fast | schematic, worst |
 |---|---|---|---|---|---|
-| rail offset (V) | at most 0.05 | 0.0158 | 0.0303 | 0.0172 | 0.0293 |
-| rail settling (us) | at most 100 | 44.5 | 56.4 | 35.0 | 52.6 |
-| helper phase margin (deg) | at least 45 | 53.8 | 53.5 | 53.1 | 55.4 |
+| rail offset (V) | at most 0.05 | 0.0183 | 0.0304 | 0.0172 | 0.0293 |
+| rail settling (us) | at most 100 | 66.5 | 84.9 | 55.6 | 52.6 |
+| helper phase margin (deg) | at least 45 | 52.3 | 52.3 | 51.9 | 55.4 |
+| clamp offset through the ramps (V) | at most 1.95 | 1.482 | 1.417 | 1.568 | |
 
-The three rows are on the extracted block, from `signoff run signoff/cascode_bias.toml` at tt, slow and fast. The schematic column repeats the worst corner of the bias generator repairs note. The least margin is the nbm loop's at tt and fast and the pbh loop's at slow. A first placement, with upright resistor bars and every spine along the left edge of the block, put 467 fF on nbmd and left 45.3 degrees at slow.
+The rows are on the extracted block, from `signoff run signoff/cascode_bias.toml` at tt, slow and fast on revision 89867e2. The clamp offset row also runs at ff, -20 C (1.642 V). The schematic column repeats the worst corner of the bias generator repairs note, which predates the larger resistor-node MIMs that slowed the settling (design notes, bias generator). The least margin is the nbm loop's at every corner. A first placement, with upright resistor bars and every spine along the left edge of the block, put 467 fF on nbmd and left 45.3 degrees at slow.
 
 ## Wells outside the extraction
 
-Magic extracts no well junctions, so they are in `cascode_bias_wells` in the pulser netlist, beside the block, with the areas below (measured from the GDS with klayout.db). Each deep n-well joins vss to its own net through the kit's ps2dn junction. Each n-well joins vss to its net through `nw_psub`, which takes the kit's n-well to p-well parameters, since the combined models hold no n-well to substrate junction by that name. A p-well pocket shares its net with the deep n-well below it, so it adds no junction of its own. The power bench carries the same instance in its copy of the pulser. The bias generator's own benches and the switches' step benches place cascode_bias without these junctions.
+Magic extracts no well junctions, so they are in `cascode_bias_wells` in the pulser netlist, beside the block, with the areas below (measured from the GDS with klayout.db). Each deep n-well joins vss to its own net through the kit's ps2dn junction. Each n-well joins vss to its net through `nw_psub`, which takes the kit's n-well to p-well parameters, since the combined models hold no n-well to substrate junction by that name. A p-well pocket shares its net with the deep n-well below it, so it adds no junction of its own. The power bench carries the same instance in its copy of the pulser. The bias generator's settling and stability benches and the switches' step benches place cascode_bias without these junctions; its ramp bench places them.
 
 | deep n-well | area (um2) | perimeter (um) |
 |---|---|---|
