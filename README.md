@@ -91,7 +91,7 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up, the phase margin of its three helper loops, and, with the high switch as its load, each clamp rail's distance from its reference rail while vdd, then vmid, then vhigh ramp over 10 us, each settled before the next, and while vhigh is lost for 30 us and returns over 1 us (`bias_ramp`, at tt, slow, fast and ff at -20 C). The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each beside two or three other runs, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
 
-`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner C --samples 0`, one corner at a time. The tt burst came from `signoff sim offline/five_leaves.toml burst --corner tt --samples 0` on revision 0ff0a7a, with the junctions, the bench clock on one sharp analog node and the 2 ns step cap.
+`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner tt,slow,fast --samples 0 -j 3` on revision 89867e2. The tt burst came from `signoff sim offline/five_leaves.toml burst --corner tt --samples 0` on revision 0ff0a7a, with the junctions, the bench clock on one sharp analog node and the 2 ns step cap.
 
 | figure (bench), five leaves extracted | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -102,11 +102,11 @@ All five blocks are drawn by one klayout.db script each (`layout/`, run by `make
 | idle output less vmid (burst, project) | within 50 mV | -5.9 mV | | |
 | largest 1.8 V device terminal pair during ramps, the startup bench's orders (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V |
 | largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V |
-| bias settling after the last rail (startup) | at most 100 us | 44.5 us | 64.0 us | 34.9 us |
-| bias rails from their designed operating point (startup, project) | at most 50 mV | 2.2 mV | 30.7 mV | 3.0 mV |
+| bias settling after the last rail (startup) | at most 100 us | 66.0 us | 89.1 us | 51.7 us |
+| bias rails from their designed operating point (startup, project) | at most 50 mV | 3.6 mV | 25.0 mV | 3.2 mV |
 | voltage across the reference resistor (startup, project) | at least 0.2 V | 0.355 V | 0.341 V | 0.365 V |
 
-The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs, from an earlier revision, include the junctions. They ran the startup bench's seven orders with 10 us ramps: all three rails together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together (vdd and vmid together, then vhigh, among them). The order vdd, then vmid, then vhigh, each settled before the next, is not among them. The bias generator's own configuration runs it with the block extracted and the high switch as its load (`bias_ramp`), and it is recorded over vhigh ramp times below. The bursts at slow and fast with five leaves have not been run on this revision.
+The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs include the junctions. They ran the startup bench's seven orders with 10 us ramps: all three rails together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together (vdd and vmid together, then vhigh, among them). The order vdd, then vmid, then vhigh, each settled before the next, is not among them. The bias generator's own configuration runs it with the block extracted and the high switch as its load (`bias_ramp`), and it is recorded over vhigh ramp times below. The bursts at slow and fast with five leaves have not been run on this revision.
 
 `make ramp_sweep` (run once on revision 89867e2) runs the bias generator's ramp bench at fast (85 C) with vhigh ramping last, after vdd and vmid have settled, over 1 to 100 us and without the loss (bias generator extracted, high switch schematic). Each figure is the largest distance over the run, on the side that stresses the thin-oxide devices. The high gate's lag is the input pfet's gate-source and is listed in `signoff/pending`.
 
