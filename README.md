@@ -143,7 +143,7 @@ The plots are drawn from the GDS by `scripts/plot_layout.py` (`make layout_plots
 
 ### HD2 at the rail crossings
 
-`make hd2_sweep` fits the model at the two rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, each at its slow or fast process and at tt) and sweeps the high and low width in 5 ns steps. With the default 70 ns the four crossings that the sweep ran meet -26 dBc (by 0.5 dB at the narrowest): vhigh 9.5 V with vmid 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Widths below 70 ns miss at some or all of them. With vhigh 9.5 V and vmid 5.25 V at 85 C (ff at 1.89 V, ss at 1.71 V) the default setting misses the row, and no run of the project's own gives its figure yet. The table is in `doc/hd2_sweep.md`.
+`make hd2_sweep` fits the model at the two rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, each at its slow or fast process and at tt) and sweeps the high and low width in 5 ns steps. With the default 70 ns the four crossings that the sweep ran meet -26 dBc (by 0.5 dB at the narrowest): vhigh 9.5 V with vmid 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Widths below 70 ns miss at some or all of them. With vhigh 9.5 V and vmid 5.25 V at 85 C the default setting misses the row: `signoff/hd2_hot.toml` runs the model and the transistor burst beside it there in CI, and gives -25.77 and -25.71 dBc at ff, 1.89 V and -25.99 and -25.84 dBc at ss, 1.71 V (model, then transistors, four leaves extracted). Both rows are listed in `signoff/pending`. The table is in `doc/hd2_sweep.md`.
 
 ## Running
 
@@ -172,6 +172,7 @@ make test
 - the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes about three times as long;
 - the high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V;
 - three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser) and the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model).
+- HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, from the model and from the transistor burst, with the default segments (-25.77 dBc at worst, model);
 - the high input gate falls up to 2.8 V behind vhigh when vhigh ramps or returns within a few microseconds, since the charge pfet is sized for 10 us ramps.
 
 The other goals are met: every 1.8 V pair within 1.92 V in the burst and at start-up, and HD2 at or below -40 dBc at every corner. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.

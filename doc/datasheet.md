@@ -122,7 +122,7 @@ HD2 is taken over a rectangular window of exactly four periods (800 ns) that sta
 
 The largest voltage across a MIM is that of the high coupler, which holds vhigh less the driver level. The kit's device documentation gives the MIM model's range as 0 to 5.0 V across the plates (MiM capacitor, spice model information). The technique of the specification, one MIM per shifted gate driven from the vdd domain, needs this, and no series pair of the two MIM layers brings both dielectrics under 5.0 V at 10.5 V. The sink and source couplers hold vmid, up to 5.25 V at fast. This is listed as open.
 
-At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal. At an earlier revision (high and low switches extracted, 624 um inputs) the model gave -26.5 to -28.3 dBc with the default 70 ns high and low segments at the crossings that the sweep ran: 9.5 V with 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Shorter segments missed the row. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`, and it was not run again on this revision. With vhigh 9.5 V and vmid 5.25 V at 85 C (ff at 1.89 V, ss at 1.71 V) the default setting misses the row by a few tenths of a dB, in the model and in the transistor burst, because hot switches add their own level and edge asymmetry to the rails' imbalance. Neither case is in the sweep or in the sign-off run, so no figure of the project's own is given for it yet.
+At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal. At an earlier revision (high and low switches extracted, 624 um inputs) the model gave -26.5 to -28.3 dBc with the default 70 ns high and low segments at the crossings that the sweep ran: 9.5 V with 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Shorter segments missed the row. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`, and it was not run again on this revision. With vhigh 9.5 V and vmid 5.25 V at 85 C the default setting misses the row, in the model and in the transistor burst, because hot switches add their own level and edge asymmetry to the rails' imbalance. The project's configuration `signoff/hd2_hot.toml` gives -25.77 dBc (model) and -25.71 dBc (transistors) at ff, 1.89 V, and -25.99 and -25.84 dBc at ss, 1.71 V, with the four blocks extracted.
 
 ## Curves
 
@@ -192,6 +192,6 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 | clamp offset in the pulser | 1.401 V (clamp_low, fast) | 1.2 to 1.35 V (architecture budget) | startup, extracted | the off switches' leakage loads the class-A followers |
 | HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model, earlier revision | the unequal excursions weigh more in shorter segments |
 | high input gate behind vhigh during a fast vhigh ramp | 2.83 V (1 us ramp), 2.78 V (1 us return after a loss), fast | at most 1.95 V | bias_ramp and `make ramp_sweep`, bias generator extracted, high switch schematic | the charge pfet slews the high coupler for 10 us ramps |
-| HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, default 70 ns segments | misses by a few tenths of a dB at ff, 1.89 V and at ss, 1.71 V (no run of the project's own yet) | at most -26 dBc | not yet run by the project | the switches' own level and edge asymmetry when hot adds to the rails' imbalance |
+| HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, default 70 ns segments | -25.77 dBc (model) and -25.71 dBc (transistors) at ff, 1.89 V | at most -26 dBc | agreement bench of `signoff/hd2_hot.toml`, model and extracted | the switches' own level and edge asymmetry when hot adds to the rails' imbalance |
 
 The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a.

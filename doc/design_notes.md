@@ -96,6 +96,10 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - **Agreement margin.** With out idling at vmid the burst's second harmonic fell to about -53 dBc at tt, where a small difference in dB is a small difference in volts. The sign-off run gives -50.45 dBc from the model against -53.40 dBc from the transistors, 2.96 dB against the 3 dB row (0.45 dB before, with the 200 kohm bleeder). That margin was within the transistor figure's numerical noise, and the bleeder entry above is the repair.
 
+## HD2 at the rail crossings
+
+- **Hot switches at the narrow crossing (open).** With vhigh 9.5 V and vmid 5.25 V the rails alone give -26.4 dBc with the default 70 ns segments. At 85 C the switches' own level and edge asymmetry adds to that, and `signoff/hd2_hot.toml` gives -25.77 dBc from the model and -25.71 dBc from the transistor burst at ff, 1.89 V, and -25.99 and -25.84 dBc at ss, 1.71 V. In the model fitted at ff the making-edge delays of the high and low switches are 3.35 and 4.33 ns. `make hd2_sweep` had run this crossing only at ss, -20 C and at tt, so the miss was not seen. Not mended yet.
+
 ## Sequencer and flow
 
 - **Dead-time codes above 5.** The first-cut sequencer let codes 6 and 7 through as 30 and 35 ns whenever the segments were long enough. They are now taken as 5 (25 ns), and the sequencer bench sweeps every code.
