@@ -37,7 +37,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 0ff0a7a; later revisions change only the documents and the pending list, and the run of 028a2fd gave the same figures. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
+The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 5ad64a0, with the bias generator's larger resistor-node MIMs; later revisions add the hd2_hot configuration and change documents and the pending list. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
 
 | figure (bench) | limit | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
@@ -51,21 +51,21 @@ The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone 
 | largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.64 V | 8.21 V | 9.09 V | |
 | idle output less vmid (burst, project) | within 50 mV | -5.9 mV | -5.2 mV | 9.7 mV | -6.2 to -5.3 mV |
 | out from its rest 2 us after the release (burst, project) | at most 10 mV | 2.4 mV | 2.5 mV | 2.2 mV | |
-| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.83 mV | 2.39 mV | 2.28 mV | |
+| level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.80 mV | 2.39 mV | 2.25 mV | |
 | average power at 5 kHz (power) | at most 0.4 mW | 0.236 mW | | | |
 | largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V | |
 | largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V | |
-| bias settling after the last rail (startup) | at most 100 us | 41.0 us | 59.5 us | 33.1 us | |
-| bias rails from their designed operating point, every order (startup, project) | at most 50 mV | 1.9 mV | 30.8 mV | 3.1 mV | |
+| bias settling after the last rail (startup) | at most 100 us | 62.0 us | 85.1 us | 48.5 us | |
+| bias rails from their designed operating point, every order (startup, project) | at most 50 mV | 2.1 mV | 25.0 mV | 3.1 mV | |
 | voltage across the reference resistor, every order (startup, project) | at least 0.2 V | 0.354 V | 0.341 V | 0.365 V | |
 | mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.53 V | 0.60 V | 0.45 V | |
 | slowest edge, stretch (burst) | at most 10 ns | 6.15 ns | 6.85 ns | 6.06 ns | |
-| HD2 of the four-period burst (model) | at most -26 dBc | -52.15 dBc | -44.83 dBc | -52.08 dBc | -61.28 to -47.38 dBc |
-| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.16 dB | | | |
+| HD2 of the four-period burst (model) | at most -26 dBc | -52.15 dBc | -44.75 dBc | -52.08 dBc | -58.24 to -47.70 dBc |
+| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.10 dB | | | |
 | sequencer testbench failures and unknown outputs after reset (sequencer) | 0 and 0 | 0 and 0 | | | |
 | worst slack at slow and at fast, and violations, routed sequencer (flow) | at least 0 ns, 0 | 0.217 ns, 0.101 ns, 0 | | | |
 
-The same runs print figures for the design review. They gate nothing.
+The same runs print figures for the design review. They gate nothing. The table is from the run of 0ff0a7a, and the skews and MIM voltages of the run of 5ad64a0 agree with it within 0.01.
 
 | figure (burst) | tt | slow, -20 C | slow, 85 C | fast |
 |---|---|---|---|---|
@@ -161,11 +161,11 @@ Run the tests (pytest on the measurement code, then the layouts and `signoff run
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 028a2fd, with an empty HOME and nothing else running after its first minutes, passed in 2,486 s (41 minutes) of wall time on 8 cores: about 30 minutes for the whole-pulser rows, with thirteen bursts at about 10 minutes of ngspice analysis each when thirteen run at once, and 10 minutes for the planted faults. The landing check of revision af65114 had taken 5,983 s, when the bench clock still passed through two analog inverters and set three quarters of a burst's time points (see Simulation time in `doc/design_notes.md`). The 30 minutes aimed for are not reached yet.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 5ad64a0, with an empty HOME, passed in 2,908 s (48 minutes) of wall time on 8 cores while other simulations shared the machine for its first half hour; the run of 028a2fd, alone on the machine after its first minutes, took 2,486 s. The 30 minutes aimed for are not reached yet.
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, and `SIGNOFF OPEN` on `signoff/zanthra.toml`, in the clean-clone `.ci/run` of revision 028a2fd. There every row of the whole pulser was met at every corner and sample, with the same figures as the run of 0ff0a7a in the results table above, all three planted faults failed their rows, the HD2 fault included, and the only open item was the charge goal. Only `SIGNOFF PASS` is signed off.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, and `SIGNOFF OPEN` on `signoff/zanthra.toml`, in the clean-clone `.ci/run` of revision 5ad64a0. There every row of the whole pulser was met at every corner and sample, all three planted faults failed their rows, and the only open item was the charge goal. `signoff/hd2_hot.toml`, added after that run, ends `SIGNOFF OPEN` with its two HD2 rows listed (run alone on this revision). Only `SIGNOFF PASS` is signed off.
 
 `signoff/pending` lists what is still open:
 - the project's goal of at most 1.35 pC per transition is missed at fast by 1.352 pC;

@@ -80,7 +80,7 @@ Between bursts a 5 kohm res_xhigh_po bleeder holds the output at vmid. Inside th
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 0ff0a7a. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists, with the bleeder in its load. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 5ad64a0. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists, with the bleeder in its load. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
 
 | parameter | condition | min | typ | max | specification | source |
 |---|---|---|---|---|---|---|
@@ -98,17 +98,17 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | the same, 8 mismatch samples | tt | -6.2 mV | | -5.3 mV | within 50 mV (project) | burst, extracted |
 | out from its idle level 2 us after the release | | 2.2 mV | 2.4 mV | 2.5 mV | at most 10 mV (project) | burst, extracted |
 | last enable edge until out stays within 10 mV of rest | | 0.87 us | 0.96 us | 0.96 us | | burst, extracted |
-| level-shifter gate droop | 20 us after a recharge, 85 C | 0.83 mV | 0.83 mV | 2.39 mV | at most 0.1 V | droop, extracted |
+| level-shifter gate droop | 20 us after a recharge, 85 C | 0.80 mV | 0.80 mV | 2.39 mV | at most 0.1 V | droop, extracted |
 | average power, all rails | 5 kHz bursts, tt | | 0.236 mW | | at most 0.4 mW | power, extracted |
 | largest 1.8 V terminal pair during power-up | rails ramping in 10 us, all three together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together, recharge low and high, bias generator as a schematic | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
 | largest clamp rail distance from its reference rail during power-up | vdd, then vmid, then vhigh over 10 us each, each settled before the next, then vhigh lost for 30 us and returned over 1 us, high switch as the load | 1.417 V | 1.482 V | 1.568 V (1.642 V at -20 C) | at most 1.95 V (project) | bias_ramp, bias generator extracted |
 | largest g5v0d10v5 gate-source during power-up | the same | 3.02 V | 3.06 V | 3.08 V | at most 5.5 V | startup, extracted |
-| bias settling after the last rail | within 50 mV | 33.1 us | 41.0 us | 59.5 us | at most 100 us | startup, extracted |
-| bias rails from their designed operating point | end of every order | 1.9 mV | 1.9 mV | 30.8 mV | at most 50 mV (project) | startup, extracted |
+| bias settling after the last rail | within 50 mV | 48.5 us | 62.0 us | 85.1 us | at most 100 us | startup, extracted |
+| bias rails from their designed operating point | end of every order | 2.1 mV | 2.1 mV | 25.0 mV | at most 50 mV (project) | startup, extracted |
 | voltage across the reference resistor (I1 R0) | end of every order | 0.341 V | 0.354 V | 0.365 V | at least 0.2 V (project) | startup, extracted |
-| HD2 of the four-period burst | rectangular window, untrimmed | -52.15 dBc | -52.15 dBc | -44.83 dBc | at most -26 dBc | model |
-| the same, 8 mismatch samples | tt | -61.28 dBc | | -47.38 dBc | at most -26 dBc | model |
-| model HD2 against the transistor burst | tt | | 2.16 dB | | at most 3 dB | agreement, model and extracted |
+| HD2 of the four-period burst | rectangular window, untrimmed | -52.15 dBc | -52.15 dBc | -44.75 dBc | at most -26 dBc | model |
+| the same, 8 mismatch samples | tt | -58.24 dBc | | -47.70 dBc | at most -26 dBc | model |
+| model HD2 against the transistor burst | tt | | 2.10 dB | | at most 3 dB | agreement, model and extracted |
 | mid plateau distance from vmid (stretch) | four-period burst | 0.45 V | 0.53 V | 0.60 V | at most 0.7 V | burst, extracted |
 | sequencer testbench failures | every setting, aborts, restarts | | 0 | | 0 | sequencer, RTL in Icarus |
 | unknown sequencer outputs after reset | reset at eight moments | | 0 | | 0 | sequencer, RTL in Icarus |
@@ -194,4 +194,4 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 | high input gate behind vhigh during a fast vhigh ramp | 2.83 V (1 us ramp), 2.78 V (1 us return after a loss), fast | at most 1.95 V | bias_ramp and `make ramp_sweep`, bias generator extracted, high switch schematic | the charge pfet slews the high coupler for 10 us ramps |
 | HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, default 70 ns segments | -25.77 dBc (model) and -25.71 dBc (transistors) at ff, 1.89 V | at most -26 dBc | agreement bench of `signoff/hd2_hot.toml`, model and extracted | the switches' own level and edge asymmetry when hot adds to the rails' imbalance |
 
-The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a.
+The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a, and the run of 5ad64a0 catches it again.
