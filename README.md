@@ -108,7 +108,7 @@ All five blocks are drawn by one klayout.db script each (`layout/`, run by `make
 
 The tt burst met every row of the burst at tt, and its three runs (27, -20 and 85 C, three at once) took 574 to 605 s of ngspice analysis each, about three times a four-leaf burst. The start-up runs include the junctions. They ran the startup bench's seven orders with 10 us ramps: all three rails together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together (vdd and vmid together, then vhigh, among them). The order vdd, then vmid, then vhigh, each settled before the next, is not among them. The bias generator's own configuration runs it with the block extracted and the high switch as its load (`bias_ramp`), and it is recorded over vhigh ramp times below. The bursts at slow and fast with five leaves have not been run on this revision.
 
-`make ramp_sweep` (run once on revision 89867e2) runs the bias generator's ramp bench at fast (85 C) with vhigh ramping last, after vdd and vmid have settled, over 1 to 100 us and without the loss (bias generator extracted, high switch schematic). Each figure is the largest distance over the run, on the side that stresses the thin-oxide devices. The high gate's lag is the input pfet's gate-source and is listed in `signoff/pending`.
+`make ramp_sweep` (run once on revision 89867e2) runs the bias generator's ramp bench at fast (85 C) with vhigh ramping last, after vdd and vmid have settled, over 1 to 100 us and without the loss (bias generator extracted, high switch schematic). Each figure is the largest distance over the run, on the side that stresses the thin-oxide devices. The high gate's lag is the input pfet's gate-source and is listed in `signoff/pending`. Ramps slower than 100 us, other corners and the other orders at ramp times other than 10 us were not run. During the search for the fix, 30 us ramps of all three rails at ff, -20 C gave at most 1.72 V on the extracted netlist with the final capacitances added as ideal capacitors.
 
 | vhigh ramp | vhigh less clamp_high | vmid less clamp_source | clamp_sink less vmid | clamp_low | vhigh less the high gate |
 |---|---|---|---|---|---|

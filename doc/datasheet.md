@@ -116,7 +116,7 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
 | routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
 
-"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up rows cover 10 us ramps in the orders named. The clamp rails were also run at fast with vhigh ramping last over 1 to 100 us (`make ramp_sweep`, README), where the largest distance is 1.69 V at 30 us. Ramps faster than about 5 us take the high input gate more than 1.95 V behind vhigh (listed below). At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
+"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up rows cover 10 us ramps in the orders named. The clamp rails were also run at fast with vhigh ramping last over 1 to 100 us (`make ramp_sweep`, README), where the largest distance is 1.69 V at 30 us. Slower ramps, and other ramp times in the other orders, were not run. Ramps faster than about 5 us take the high input gate more than 1.95 V behind vhigh (listed below). At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
 
 HD2 is taken over a rectangular window of exactly four periods (800 ns) that starts at the first sink-off edge, the start of the first high segment, after the 30 ns opening mid segment. Windows started a few ns either side of it give figures several dB apart on the transistor waveform, so the window belongs with the figure.
 
