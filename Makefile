@@ -98,12 +98,15 @@ crossings: rtl
 
 # HD2 AT THE RAIL CROSSINGS
 # Outside CI. The model bench runs at each rail crossing (schematic), then the model sweeps
-# the high and low width in 5 ns steps with the period held at 200 ns.
-SWEEP_CORNERS := split_wide,split_narrow,tt_wide,tt_narrow
+# the high and low width in 5 ns steps with the period held at 200 ns. The transistor burst
+# runs beside the model at the crossings that hd2_hot does not hold.
+SWEEP_CORNERS := split_wide,split_narrow,tt_wide,tt_narrow,hot_narrow_fast,hot_narrow_fast_low,hot_narrow_slow,hot_narrow_tt,cold_wide_slow,cold_wide_fast
+AGREEMENT_CORNERS := split_wide,split_narrow,hot_narrow_tt,cold_wide_slow,cold_wide_fast
 
 hd2_sweep: rtl
-	rm -rf build/hd2_sweep
+	rm -rf build/hd2_sweep build/hd2_agreement
 	signoff sim crossings/zanthra.toml model --samples 0 -j 4 --corner $(SWEEP_CORNERS) --out build/hd2_sweep
+	signoff sim crossings/zanthra.toml agreement --samples 0 -j 4 --corner $(AGREEMENT_CORNERS) --out build/hd2_agreement
 	$(PYTHON) scripts/hd2_sweep.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(corner)=build/hd2_sweep/spec/model/$(corner)) \
 	    -o build/hd2_sweep/table.md
 

@@ -10,16 +10,16 @@ Vpulser vdd_pulser 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
 * LOGIC
-* 5 ns clock, 5 ns dead time, 70 ns high and low, 30 ns mid: the opening mid segment from
-* 300 ns, sink off at 330 ns, then one period to 530 ns.
+* 5 ns clock, 5 ns dead time, 75 ns high and low, 25 ns mid: the opening mid segment from
+* 300 ns, sink off at 325 ns, then one period to 525 ns.
 .param edge=0.1n
 Vrecharge_drive recharge_drive 0 pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
-Vsink_drive sink_drive 0 pwl(0 0 300n 0 {300n+edge} {vdd} 330n {vdd} {330n+edge} 0
+Vsink_drive sink_drive 0 pwl(0 0 300n 0 {300n+edge} {vdd} 325n {vdd} {325n+edge} 0
 + 405n 0 {405n+edge} {vdd})
-Vhigh_drive high_drive 0 pwl(0 0 335n 0 {335n+edge} {vdd} 400n {vdd} {400n+edge} 0)
-Vsource_drive source_drive 0 pwl(0 0 300n 0 {300n+edge} {vdd} 430n {vdd} {430n+edge} 0
+Vhigh_drive high_drive 0 pwl(0 0 330n 0 {330n+edge} {vdd} 400n {vdd} {400n+edge} 0)
+Vsource_drive source_drive 0 pwl(0 0 300n 0 {300n+edge} {vdd} 425n {vdd} {425n+edge} 0
 + 505n 0 {505n+edge} {vdd})
-Vlow_drive low_drive 0 pwl(0 0 435n 0 {435n+edge} {vdd} 500n {vdd} {500n+edge} 0)
+Vlow_drive low_drive 0 pwl(0 0 430n 0 {430n+edge} {vdd} 500n {vdd} {500n+edge} 0)
 
 Xhigh_buffer high_drive high_on vdd_logic 0 sequencer_output wire_r=18.6 wire_c=0.22f
 Xsink_buffer sink_drive mid_sink_on vdd_logic 0 sequencer_output wire_r=21.4 wire_c=0.31f

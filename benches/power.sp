@@ -14,7 +14,7 @@ Vlogic vdd_logic 0 {vdd}
 * The clock stays stopped until start, so the first 2 us are a clock-free idle transient.
 Vstart start_level 0 pwl(0 0 2u 0 2.001u {vdd} 2.1u {vdd} 2.101u 0)
 Xsequencer start_level vdd_logic 0 high_on mid_sink_on mid_source_on low_on recharge sequencer_drive
-+ dead_time=1 high_low_width=14 mid_width=6
++ dead_time=1 high_low_width=15 mid_width=5
 
 * PULSER, BLOCK BY BLOCK
 * The pulser's own netlist, with a 0 V source in each supply pin of each block, so that idle

@@ -14,7 +14,7 @@ Vlogic vdd_logic 0 {vdd}
 * SEQUENCER
 Vstart start_level 0 pwl(0 0 300n 0 301n {vdd} 400n {vdd} 401n 0)
 Xsequencer start_level vdd_logic 0 high_on mid_sink_on mid_source_on low_on recharge sequencer_drive
-+ dead_time=1 high_low_width=14 mid_width=6 abort_at={abort_at} reset_at={reset_at}
++ dead_time=1 high_low_width=15 mid_width=5 abort_at={abort_at} reset_at={reset_at}
 
 * PULSER
 Xdut high_on mid_sink_on mid_source_on low_on recharge out vhigh vmid vdd_pulser 0 pulser

@@ -1,5 +1,5 @@
 .subckt sequencer_drive start vdd_logic vss high_on mid_sink_on mid_source_on low_on recharge
-+ dead_time=2 high_low_width=14 mid_width=6 periods=4 abort_at=1 reset_at=1
++ dead_time=2 high_low_width=15 mid_width=5 periods=4 abort_at=1 reset_at=1
 
 * SETTINGS
 * One DC level a bit, so the settings stay subcircuit parameters.

@@ -17,7 +17,7 @@ import pulser_model  # noqa: E402
 from burst_measure import MeasureError, crossings, vector  # noqa: E402
 
 LOAD = {"clamped_f": 50e-12, "motional_ohm": 500.0, "motional_f": 5e-12, "motional_h": 203e-6}
-SEQUENCE = {"clock_s": 5e-9, "dead_clocks": 1, "high_low_clocks": 14, "mid_clocks": 6, "periods": 4}
+SEQUENCE = {"clock_s": 5e-9, "dead_clocks": 1, "high_low_clocks": 15, "mid_clocks": 5, "periods": 4}
 FIT_ROUNDS = 6
 FIT_TOLERANCE_S = 5e-12
 

@@ -227,3 +227,22 @@ def test_model_sequence_is_the_burst_benchs():
     assert int(settings["high_low_width"]) == model_bench.SEQUENCE["high_low_clocks"]
     assert int(settings["mid_width"]) == model_bench.SEQUENCE["mid_clocks"]
     assert "periods=" not in burst and int(periods.group(1)) == model_bench.SEQUENCE["periods"]
+
+
+def test_edges_deck_is_the_models_first_period():
+    """The fitting deck's enables must be the model's opening segment and first period."""
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "benches" / "model_edges.sp").read_text().replace("\n+", " ")
+    steps = {}
+    for name in parameters.SWITCHES:
+        line = re.search(rf"^V{name}_drive .*$", text, re.MULTILINE).group(0)
+        steps[name] = [(int(when) * NS, level == "{vdd}")
+                       for when, level in re.findall(r"\{(\d+)n\+edge\}\s+(\{vdd\}|0)", line)]
+    opening = steps["sink"][0][0]
+
+    sequence = pulser_model.Sequence(**dict(model_bench.SEQUENCE, periods=1))
+    for name, edges in pulser_model.enable_edges(sequence).items():
+        rises = [opening + rise for rise, _ in edges]
+        falls = [opening + fall for _, fall in edges if fall != float("inf")]
+        assert [when for when, up in steps[name] if up] == pytest.approx(rises, abs=1e-12), name
+        assert [when for when, up in steps[name] if not up] == pytest.approx(falls, abs=1e-12), name
