@@ -51,7 +51,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - Unequal rails and PMOS/NMOS edge skew each cost several dB of HD2, so the budget was short at the rail crossings and at the fast corner.
      - HD2 at rail crossings and at fast
      - Partner edges within 0.5 ns at every corner, widths settable in 5 ns steps, crossings recorded from the model.
-     - ``burst`` prints the 50% delay of each edge type and the two skews. The ``model`` bench gives HD2 at tt, slow and fast and over mismatch (-52.15, -44.83 and -52.08 dBc, and -47.38 dBc at worst), and ``agreement`` holds it within 3 dB of the transistor burst at tt (2.16 dB; clean-clone ``.ci/run`` of revision 0ff0a7a, four leaves extracted). ``make hd2_sweep`` records the rail crossings over every width setting (doc/hd2_sweep.md, model, schematic): the default 70 ns meets -26 dBc at all four, and shorter widths miss at some.
+     - ``burst`` prints the 50% delay of each edge type and the two skews. The ``model`` bench gives HD2 at tt, slow and fast and over mismatch (-52.15, -44.83 and -52.08 dBc, and -47.38 dBc at worst), and ``agreement`` holds it within 3 dB of the transistor burst at tt (2.16 dB; clean-clone ``.ci/run`` of revision 0ff0a7a, four leaves extracted). ``make hd2_sweep`` records ten rail crossings over every width setting (doc/hd2_sweep.md, model, schematic): the default 75 ns meets -26 dBc at all ten, and shorter widths miss at some.
    * - F9
      - A 200 MHz clock with real edges costs about 5,600 time points a microsecond, so start-up and power runs at every corner would exceed the CI budget.
      - CI time
@@ -177,3 +177,43 @@ The landed design, with the high and low switches drawn, was reviewed again by r
      - Thin-oxide rating
      - More MIM on the resistor nodes and follower gates, and vmd held above vss.
      - ``bias_ramp`` rows.
+   * - V11
+     - With vhigh 9.5 V and vmid 5.25 V at 85 C, the earlier 70 ns default gave -25.77 dBc (model, ff).
+     - HD2 at the rail crossings
+     - Default segments of 75 ns high and low and 25 ns mid.
+     - ``hd2_hot`` rows and ``make hd2_sweep``.
+
+Review of the default segment setting
+-------------------------------------
+
+The change of the default setting from 70 ns high and low and 30 ns mid segments to 75 and 25 ns was reviewed against the specification and a one-page plan alone, before the change was committed. The reviewer worked its cases with ideal waveforms and a behavioural switch model, and the runs named below check them on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At the default segments the sequencer cuts the 25 ns dead-time code to 20 ns, one clock short of the 25 ns mid segment, so the mid switch turns on 5 ns before its segment ends.
+     - Plateaus at the longest dead times
+     - None. The 70 and 30 ns setting left the same 5 ns at the 25 ns code. The 20 ns code now does the same, so the default narrows the usable dead times by one code.
+     - A burst at slow and 85 C (four blocks extracted, the burst bench's dead time edited, run once) reached 8 of 16 plateaus with code 5, every mid plateau short of its level at the segment's end, 14 of 16 with code 3 and 16 of 16 with code 2. Listed in ``signoff/pending``.
+   * - D2
+     - The ideal gain is 1.48 dB, and with the hot switches' edge lead about 1.2 dB, so about 0.85 ns more lead would use the margin. The crossing at fast, hot and low supply was not in the plan.
+     - HD2 margin
+     - ff at 1.71 V, 85 C with the narrow rails added to ``signoff/hd2_hot.toml``.
+     - ``hd2_hot`` rows at three hot corners (-27.09 and -26.99 dBc at ff, 1.89 V, -27.22 and -27.13 dBc at ff, 1.71 V, and -27.32 and -27.11 dBc at ss, 1.71 V (model, then transistors)).
+   * - D3
+     - At the wide crossing at ss and -20 C the low edge's lead adds to the level term, about -27.5 dBc by estimate, with no run.
+     - HD2 at the rail crossings
+     - cold_wide_slow and cold_wide_fast added to ``make hd2_sweep``, with the transistor burst beside the model.
+     - -27.22 dBc (model) and -27.47 dBc (transistors) at ss, -20 C; -27.65 and -27.88 dBc at ff, -20 C (schematic).
+   * - D4
+     - The fundamental grows by 3.7%, so the motional loss grows by about 3.5 uW at tt.
+     - Power
+     - None, since the margin is far larger.
+     - ``power`` row at tt: 0.241 mW in the CI run of revision 4db9929, against 0.236 mW with 70 and 30 ns (revision 5ad64a0).

@@ -25,7 +25,7 @@ SUPPLIES = ("vhigh", "vmid", "vdd")
 BIAS_RAILS = ("xdut.gate_high", "xdut.gate_low")
 STARTUP_CASE = "startup_together_low.raw"
 WIDTH_IN, DPI = 7.0, 100
-SOURCES = {"extracted": "high and low switches extracted", "schematic": "all schematic"}
+SOURCES = {"extracted": "switches and recharge shifter extracted", "schematic": "all schematic"}
 
 # Edge name, making enable, and the direction the output must take
 EDGES = (("high rise", "high_on", +1),

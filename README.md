@@ -37,51 +37,51 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 5ad64a0, with the bias generator's larger resistor-node MIMs; later revisions add the hd2_hot configuration and change documents and the pending list. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
+The figures below come from `signoff run signoff/zanthra.toml` in a clean-clone `.ci/run` of revision 4db9929, with the default 75 ns high and low and 25 ns mid segments; later revisions change documents and the pending list only. The high, low and mid switches and the recharge shifter are simulated from their extracted layouts (Magic, capacitance only), and the bias generator from its schematic, with the wiring between the blocks estimated. The pins are driven through the routed sequencer's own output cells. HD2 comes from the model (`model/pulser_model.py`), whose switch parameters the model bench fits at each corner and mismatch sample to block simulations of the same netlists (each switch's current against its drain-source voltage and its conduction edges with the output held, the output capacitance and the bleeder's conductance with every switch off, then one period into the piezo load). The agreement bench runs the transistor burst beside it at tt and compares the two HD2 figures over the same window. The sequencer's figures come from Icarus, and the flow's from OpenROAD on the routed sequencer (`flow/run_flow.py`, sky130hd, 5 ns clock, ss and ff libraries with a 5% derate). The corners are tt (27 C, 1.8 V, 10 V and 5 V rails), slow (ss, -20 C, 1.71 V, 9.5 V, 4.75 V, high resistance and capacitance) and fast (ff, 85 C, 1.89 V, 10.5 V, 5.25 V, low resistance and capacitance). The edge row also runs at slow and 85 C, the fast-cold thin-oxide row at fast and -20 C, and droop runs at 85 C at every corner. Mismatch is 8 fixed-seed samples at tt. Rows marked (project) are the project's own, in `signoff/zanthra.toml`.
 
 | figure (bench) | limit | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|
 | plateaus reached (burst) | at least 16 | 16 | 16 | 16 | |
-| output swing (burst) | at least 8.5 V | 9.83 V | 9.34 V | 10.30 V | |
-| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 6.15 ns | 6.85 ns (-20 C), 8.55 ns (85 C) | 6.06 ns | |
+| output swing (burst) | at least 8.5 V | 9.84 V | 9.35 V | 10.31 V | |
+| slowest 10 to 90% edge of a 5 V step (burst) | at most 15 ns | 6.18 ns | 6.90 ns (-20 C), 8.58 ns (85 C) | 6.07 ns | |
 | charge from 1.8 V per switch transition (burst) | at most 1.5 pC | 1.18 pC | 1.05 pC | 1.35 pC | |
 | largest 1.8 V device terminal pair (burst) | at most 1.95 V | 1.809 V | 1.723 V | 1.898 V | 1.809 to 1.810 V |
 | the same at fast and -20 C (burst, project) | at most 1.95 V | | | 1.900 V | |
 | largest g5v0d10v5 gate-source (burst) | at most 5.5 V | 2.29 V | 2.37 V | 2.17 V | |
 | largest g5v0d10v5 drain-source (burst) | at most 10.5 V | 8.64 V | 8.21 V | 9.09 V | |
-| idle output less vmid (burst, project) | within 50 mV | -5.9 mV | -5.2 mV | 9.7 mV | -6.2 to -5.3 mV |
-| out from its rest 2 us after the release (burst, project) | at most 10 mV | 2.4 mV | 2.5 mV | 2.2 mV | |
+| idle output less vmid (burst, project) | within 50 mV | -5.9 mV | -5.2 mV | 9.7 mV | -6.2 to -5.5 mV |
+| out from its rest 2 us after the release (burst, project) | at most 10 mV | 2.5 mV | 2.7 mV | 2.3 mV | |
 | level-shifter droop in 20 us at 85 C (droop) | at most 0.1 V | 0.80 mV | 2.39 mV | 2.25 mV | |
-| average power at 5 kHz (power) | at most 0.4 mW | 0.236 mW | | | |
+| average power at 5 kHz (power) | at most 0.4 mW | 0.241 mW | | | |
 | largest 1.8 V device terminal pair during ramps (startup) | at most 1.95 V | 1.804 V | 1.715 V | 1.893 V | |
 | largest g5v0d10v5 gate-source during ramps (startup) | at most 5.5 V | 3.06 V | 3.02 V | 3.08 V | |
 | bias settling after the last rail (startup) | at most 100 us | 62.0 us | 85.1 us | 48.5 us | |
 | bias rails from their designed operating point, every order (startup, project) | at most 50 mV | 2.1 mV | 25.0 mV | 3.1 mV | |
 | voltage across the reference resistor, every order (startup, project) | at least 0.2 V | 0.354 V | 0.341 V | 0.365 V | |
-| mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.53 V | 0.60 V | 0.45 V | |
-| slowest edge, stretch (burst) | at most 10 ns | 6.15 ns | 6.85 ns | 6.06 ns | |
-| HD2 of the four-period burst (model) | at most -26 dBc | -52.15 dBc | -44.75 dBc | -52.08 dBc | -58.24 to -47.70 dBc |
-| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.10 dB | | | |
+| mid plateau distance from vmid, stretch (burst) | at most 0.7 V | 0.56 V | 0.62 V | 0.48 V | |
+| slowest edge, stretch (burst) | at most 10 ns | 6.18 ns | 6.90 ns | 6.07 ns | |
+| HD2 of the four-period burst (model) | at most -26 dBc | -51.44 dBc | -44.16 dBc | -52.96 dBc | -57.09 to -47.37 dBc |
+| model HD2 against the transistor burst (agreement) | at most 3 dB | 2.72 dB | | | |
 | sequencer testbench failures and unknown outputs after reset (sequencer) | 0 and 0 | 0 and 0 | | | |
 | worst slack at slow and at fast, and violations, routed sequencer (flow) | at least 0 ns, 0 | 0.217 ns, 0.101 ns, 0 | | | |
 
-The same runs print figures for the design review. They gate nothing. The table is from the run of 0ff0a7a, and the skews and MIM voltages of the run of 5ad64a0 agree with it within 0.01.
+The same runs print figures for the design review. They gate nothing.
 
 | figure (burst) | tt | slow, -20 C | slow, 85 C | fast |
 |---|---|---|---|---|
-| 50% delay, worst of each making switch, high / sink / low / source (ns) | 4.64 / 3.37 / 4.16 / 3.46 | 5.43 / 3.73 / 4.51 / 3.98 | 6.22 / 4.73 / 5.94 / 4.60 | 4.27 / 3.39 / 4.27 / 3.17 |
-| entering skew, high rise less low fall (budget 0.5 ns) | 0.48 ns | 0.92 ns | 0.28 ns | -0.21 ns |
-| leaving skew, high fall less low rise (budget 0.5 ns) | -0.14 ns | -0.27 ns | 0.12 ns | 0.22 ns |
-| half-pulse width difference | 0.62 ns | 1.19 ns | 0.29 ns | -0.43 ns |
-| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.83 / 0.81 / 1.76 / 1.01 | 1.87 / 0.94 / 1.81 / 1.31 | 1.70 / 0.73 / 1.62 / 1.36 | 1.75 / 0.66 / 1.66 / 0.88 |
+| 50% delay, worst of each making switch, high / sink / low / source (ns) | 4.57 / 3.36 / 4.10 / 3.46 | 5.36 / 3.73 / 4.46 / 3.97 | 6.11 / 4.71 / 5.84 / 4.59 | 4.20 / 3.39 / 4.19 / 3.18 |
+| entering skew, high rise less low fall (budget 0.5 ns) | 0.47 ns | 0.89 ns | 0.27 ns | -0.20 ns |
+| leaving skew, high fall less low rise (budget 0.5 ns) | -0.13 ns | -0.26 ns | 0.12 ns | 0.21 ns |
+| half-pulse width difference | 0.60 ns | 1.15 ns | 0.27 ns | -0.41 ns |
+| least cascode Vgs at the 10% point, high / sink / low / source (V) | 1.83 / 0.78 / 1.76 / 1.22 | 1.87 / 0.94 / 1.81 / 1.63 | 1.69 / 0.74 / 1.62 / 1.50 | 1.75 / 0.64 / 1.66 / 0.86 |
 | largest bias-rail excursion to the end of the closing hold | 91 mV | 77 mV | 72 mV | 106 mV |
 | largest voltage across a MIM, high / mid / low / bias / recharge blocks (V) | 8.35 / 5.00 / 1.81 / 2.31 / 1.81 | 7.91 / 4.75 / 1.72 / 2.39 / 1.72 | 7.92 / 4.75 / 1.71 / 2.07 / 1.72 | 8.79 / 5.25 / 1.90 / 2.21 / 1.90 |
-| last enable edge until out stays within 10 mV of rest | 0.96 us | 0.96 us | 0.96 us | 0.87 us |
-| ngspice transient points / analysis time, with about 13 runs on 8 cores | 11,224 / 602 s | 11,184 / 587 s | 11,123 / 344 s | 11,114 / 619 s |
+| last enable edge until out stays within 10 mV of rest | 0.97 us | 1.05 us | 0.97 us | 0.96 us |
+| ngspice transient points / analysis time | 11,200 / 1,022 s | 11,182 / 369 s | 11,123 / 377 s | 11,119 / 1,017 s |
 
-The least sink and source cascode Vgs are read at the last period, when the element's motional current already moves out during the dead time before the mid switch turns on. The MIM figures are the largest voltage across any MIM of the block over the whole run; the kit's device documentation gives the MIM model's range as 0 to 5.0 V (MiM capacitor, spice model information), and the high coupler is beyond it (listed in `signoff/pending`). The analysis times are for eight runs at once on 8 cores.
+The least sink and source cascode Vgs are read at the last period, when the element's motional current already moves out during the dead time before the mid switch turns on. The MIM figures are the largest voltage across any MIM of the block over the whole run; the kit's device documentation gives the MIM model's range as 0 to 5.0 V (MiM capacitor, spice model information), and the high coupler is beyond it (listed in `signoff/pending`). The analysis times are those of CI, with every configuration running at once on 8 cores.
 
-At tt the power bench books 121 uW of idle power, and the 5 kohm bleeder takes the average at 5 kHz from 0.226 to 0.236 mW. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
+At tt the power bench books 121 uW of idle power, and with the 5 kohm bleeder the average at 5 kHz is 0.241 mW. Its idle current is booked to each block, and the current that no block carries is below 0.01 uA on every rail.
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -143,7 +143,7 @@ The plots are drawn from the GDS by `scripts/plot_layout.py` (`make layout_plots
 
 ### HD2 at the rail crossings
 
-`make hd2_sweep` fits the model at the two rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, each at its slow or fast process and at tt) and sweeps the high and low width in 5 ns steps. With the default 70 ns the four crossings that the sweep ran meet -26 dBc (by 0.5 dB at the narrowest): vhigh 9.5 V with vmid 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Widths below 70 ns miss at some or all of them. With vhigh 9.5 V and vmid 5.25 V at 85 C the default setting misses the row: `signoff/hd2_hot.toml` runs the model and the transistor burst beside it there in CI, and gives -25.77 and -25.71 dBc at ff, 1.89 V and -25.99 and -25.84 dBc at ss, 1.71 V (model, then transistors, four leaves extracted). Both rows are listed in `signoff/pending`. The table is in `doc/hd2_sweep.md`.
+`make hd2_sweep` fits the model at ten rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V, at tt and at the slow or fast process, cold and hot) and sweeps the high and low width in 5 ns steps, then runs the transistor burst beside the model at five of them (schematic). With the default 75 ns every crossing meets -26 dBc, by 1.1 dB at worst (ff, 85 C, 1.89 V, 9.5 V and 5.25 V), and the model and the transistors agree within 0.28 dB where both ran. Widths below 75 ns miss at some or all of them, 70 ns at the four hot narrow crossings. In CI, `signoff/hd2_hot.toml` runs the model and the transistor burst beside it with vhigh 9.5 V and vmid 5.25 V at 85 C and four leaves extracted, and gives -27.09 and -26.99 dBc at ff, 1.89 V, -27.22 and -27.13 dBc at ff, 1.71 V, and -27.32 and -27.11 dBc at ss, 1.71 V (model, then transistors). The table is in `doc/hd2_sweep.md`, run on revision 4db9929.
 
 ## Running
 
@@ -161,18 +161,18 @@ Run the tests (pytest on the measurement code, then the layouts and `signoff run
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 5ad64a0, with an empty HOME, passed in 2,908 s (48 minutes) of wall time on 8 cores while other simulations shared the machine for its first half hour; the run of 028a2fd, alone on the machine after its first minutes, took 2,486 s. The 30 minutes aimed for are not reached yet.
+`make bench BENCH=startup CORNER=slow` runs any bench at any corner, `make crossings` runs the crossings, `make hd2_sweep` records the model's HD2 at the rail crossings and `make plots` draws the datasheet's curves and `make layout_plots` the layout plots. CI runs `.ci/run`, which installs the packages and calls `make test`. A clean-clone `.ci/run` of revision 4db9929, with an empty HOME and alone on the machine, passed in 2,775 s (46 minutes) of wall time on 8 cores. The 30 minutes aimed for are not reached yet.
 
 ## Status
 
-`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, and `SIGNOFF OPEN` on `signoff/zanthra.toml`, in the clean-clone `.ci/run` of revision 5ad64a0. There every row of the whole pulser was met at every corner and sample, all three planted faults failed their rows, and the only open item was the charge goal. `signoff/hd2_hot.toml`, added after that run, ends `SIGNOFF OPEN` with its two HD2 rows listed (run alone on this revision). Only `SIGNOFF PASS` is signed off.
+`signoff run` ends `SIGNOFF PASS` on `signoff/high_switch.toml`, `signoff/low_switch.toml`, `signoff/mid_switch.toml`, `signoff/recharge_shifter.toml` and `signoff/cascode_bias.toml`, each on its extracted layout, `SIGNOFF PASS` on `signoff/hd2_hot.toml`, and `SIGNOFF OPEN` on `signoff/zanthra.toml`, in the clean-clone `.ci/run` of revision 4db9929. There every row of the whole pulser was met at every corner and sample, all three planted faults failed their rows, and the only open item was the charge goal. Only `SIGNOFF PASS` is signed off.
 
 `signoff/pending` lists what is still open:
-- the project's goal of at most 1.35 pC per transition is missed at fast by 1.352 pC;
+- the project's goal of at most 1.35 pC per transition is missed at fast, with 1.352 pC;
 - the bias generator is drawn and signs off on its own, but the whole-pulser benches of CI still simulate its schematic (with its drawn well junctions), because a burst with it extracted takes about three times as long;
 - the high coupler holds about 8.8 V across a MIM whose model the kit documents from 0 to 5.0 V;
-- three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser) and the high and low width settings below 70 ns that miss the HD2 row at the rail crossings (model).
-- HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, from the model and from the transistor burst, with the default segments (-25.77 dBc at worst, model);
+- three budgets of the architecture (entering skew, clamp-rail excursion, clamp offset in the pulser);
+- the high and low width settings below 75 ns, which miss the HD2 row at some rail crossings (model), and dead times of 15 ns and more at the default segments, which leave the mid switch too little of its 25 ns segment at slow and 85 C;
 - the high input gate falls up to 2.8 V behind vhigh when vhigh ramps or returns within a few microseconds, since the charge pfet is sized for 10 us ramps.
 
 The other goals are met: every 1.8 V pair within 1.92 V in the burst and at start-up, and HD2 at or below -40 dBc at every corner. The blocking diodes' reverse recovery is not simulated, because the PDK's junction model has no transit time. Substrate currents are not simulated either.

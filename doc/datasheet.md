@@ -72,7 +72,7 @@ The sequencer's own ports are below.
 
 ## Operation
 
-A burst starts when `start` rises. The sequencer drops `recharge` and, 200 ns later, turns on sink and source together for one mid segment. Then come the periods, each of four segments (high, mid after high, low, mid after low). Each segment starts by turning off the switch that held the previous level, and its own switch turns on one dead time later, so no two switches that would short a rail ever conduct together. The default setting is a 5 ns dead time, 70 ns high and low segments and 30 ns mid segments, which makes a 200 ns (5 MHz) period. After the last period sink and source stay on for a 3 us closing mid hold, while the motional current of the piezo decays. Then every enable falls, `recharge` rises one clock later, and the bleeder holds the output near vmid until the next burst. An abort takes the same closing hold.
+A burst starts when `start` rises. The sequencer drops `recharge` and, 200 ns later, turns on sink and source together for one mid segment. Then come the periods, each of four segments (high, mid after high, low, mid after low). Each segment starts by turning off the switch that held the previous level, and its own switch turns on one dead time later, so no two switches that would short a rail ever conduct together. The default setting is a 5 ns dead time, 75 ns high and low segments and 25 ns mid segments, which makes a 200 ns (5 MHz) period. After the last period sink and source stay on for a 3 us closing mid hold, while the motional current of the piezo decays. Then every enable falls, `recharge` rises one clock later, and the bleeder holds the output near vmid until the next burst. An abort takes the same closing hold.
 
 The level-shifted gates hold their charge while `recharge` is low. The recharge shifter keeps the charge transistors on whenever `recharge` is high, vdd is absent or the high and mid rails have not settled, so the shifted gates follow the rails during power-up. Its rail-good delay of about 20 us also covers vdd arriving last, so a gate is never armed while its driver is still rising.
 
@@ -80,13 +80,13 @@ Between bursts a 5 kohm res_xhigh_po bleeder holds the output at vmid. Inside th
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 5ad64a0. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists, with the bleeder in its load. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
+The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run` makes, on a clean clone of revision 4db9929, with the default setting. Transistor figures come from ngspice with the high, low and mid switches and the recharge shifter extracted from their layouts (Magic, capacitance only), the bias generator from its schematic, the wiring between the blocks estimated, and the pins driven through the routed sequencer's own output cells. HD2 comes from the Python model, fitted at each corner to block simulations of the same netlists, with the bleeder in its load. Min and max are taken over the tt, slow and fast corners, or over the 8 mismatch samples at tt on the rows that say so, and typ is tt.
 
 | parameter | condition | min | typ | max | specification | source |
 |---|---|---|---|---|---|---|
-| output swing | four-period burst | 9.34 V | 9.83 V | 10.30 V | at least 8.5 V | burst, extracted |
+| output swing | four-period burst | 9.35 V | 9.84 V | 10.31 V | at least 8.5 V | burst, extracted |
 | plateaus that reach their level | four-period burst | 16 | 16 | 16 | 16 | burst, extracted |
-| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 6.06 ns | 6.15 ns | 8.55 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
+| 10 to 90% time of a 5 V step, slowest | every edge of the burst | 6.07 ns | 6.18 ns | 8.58 ns (slow, 85 C) | at most 15 ns at slow | burst, extracted |
 | charge from vdd per switch transition | level shifter included | 1.05 pC | 1.18 pC | 1.35 pC | at most 1.5 pC | burst, extracted |
 | largest 1.8 V device terminal pair | whole burst, tail included | 1.723 V | 1.809 V | 1.898 V | at most 1.95 V | burst, extracted |
 | the same, 8 mismatch samples | tt | 1.809 V | | 1.810 V | at most 1.95 V | burst, extracted |
@@ -95,34 +95,34 @@ The figures come from `signoff run signoff/zanthra.toml`, the run that `.ci/run`
 | largest g5v0d10v5 drain-source | whole burst | 8.21 V | 8.64 V | 9.09 V | at most 10.5 V | burst, extracted |
 | largest voltage across a MIM | whole burst, high coupler | 7.91 V | 8.35 V | 8.79 V | kit documentation 0 to 5.0 V (not met) | burst, extracted |
 | idle output less vmid | operating point before the burst | -5.9 mV | -5.9 mV | 9.7 mV | within 50 mV (project) | burst, extracted |
-| the same, 8 mismatch samples | tt | -6.2 mV | | -5.3 mV | within 50 mV (project) | burst, extracted |
-| out from its idle level 2 us after the release | | 2.2 mV | 2.4 mV | 2.5 mV | at most 10 mV (project) | burst, extracted |
-| last enable edge until out stays within 10 mV of rest | | 0.87 us | 0.96 us | 0.96 us | | burst, extracted |
+| the same, 8 mismatch samples | tt | -6.2 mV | | -5.5 mV | within 50 mV (project) | burst, extracted |
+| out from its idle level 2 us after the release | | 2.3 mV | 2.5 mV | 2.7 mV | at most 10 mV (project) | burst, extracted |
+| last enable edge until out stays within 10 mV of rest | | 0.96 us | 0.97 us | 1.05 us | | burst, extracted |
 | level-shifter gate droop | 20 us after a recharge, 85 C | 0.80 mV | 0.80 mV | 2.39 mV | at most 0.1 V | droop, extracted |
-| average power, all rails | 5 kHz bursts, tt | | 0.236 mW | | at most 0.4 mW | power, extracted |
+| average power, all rails | 5 kHz bursts, tt | | 0.241 mW | | at most 0.4 mW | power, extracted |
 | largest 1.8 V terminal pair during power-up | rails ramping in 10 us, all three together, each rail first with the other two together 10 us later, and each rail 10 us after the other two together, recharge low and high, bias generator as a schematic | 1.715 V | 1.804 V | 1.893 V | at most 1.95 V | startup, extracted |
 | largest clamp rail distance from its reference rail during power-up | vdd, then vmid, then vhigh over 10 us each, each settled before the next, then vhigh lost for 30 us and returned over 1 us, high switch as the load | 1.417 V | 1.482 V | 1.568 V (1.642 V at -20 C) | at most 1.95 V (project) | bias_ramp, bias generator extracted |
 | largest g5v0d10v5 gate-source during power-up | the same | 3.02 V | 3.06 V | 3.08 V | at most 5.5 V | startup, extracted |
 | bias settling after the last rail | within 50 mV | 48.5 us | 62.0 us | 85.1 us | at most 100 us | startup, extracted |
 | bias rails from their designed operating point | end of every order | 2.1 mV | 2.1 mV | 25.0 mV | at most 50 mV (project) | startup, extracted |
 | voltage across the reference resistor (I1 R0) | end of every order | 0.341 V | 0.354 V | 0.365 V | at least 0.2 V (project) | startup, extracted |
-| HD2 of the four-period burst | rectangular window, untrimmed | -52.15 dBc | -52.15 dBc | -44.75 dBc | at most -26 dBc | model |
-| the same, 8 mismatch samples | tt | -58.24 dBc | | -47.70 dBc | at most -26 dBc | model |
-| model HD2 against the transistor burst | tt | | 2.10 dB | | at most 3 dB | agreement, model and extracted |
-| mid plateau distance from vmid (stretch) | four-period burst | 0.45 V | 0.53 V | 0.60 V | at most 0.7 V | burst, extracted |
+| HD2 of the four-period burst | rectangular window, untrimmed | -52.96 dBc | -51.44 dBc | -44.16 dBc | at most -26 dBc | model |
+| the same, 8 mismatch samples | tt | -57.09 dBc | | -47.37 dBc | at most -26 dBc | model |
+| model HD2 against the transistor burst | tt | | 2.72 dB | | at most 3 dB | agreement, model and extracted |
+| mid plateau distance from vmid (stretch) | four-period burst | 0.48 V | 0.56 V | 0.62 V | at most 0.7 V | burst, extracted |
 | sequencer testbench failures | every setting, aborts, restarts | | 0 | | 0 | sequencer, RTL in Icarus |
 | unknown sequencer outputs after reset | reset at eight moments | | 0 | | 0 | sequencer, RTL in Icarus |
 | worst slack at slow | 200 MHz, 5% derate | | 0.217 ns | | at least 0 | flow, routed on sky130hd |
 | worst slack at fast | 200 MHz, 5% derate | | 0.101 ns | | at least 0 | flow, routed on sky130hd |
 | routing and DRC violations | routed sequencer | | 0 | | 0 | flow, routed on sky130hd |
 
-"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up rows cover 10 us ramps in the orders named. The clamp rails were also run at fast with vhigh ramping last over 1 to 100 us (`make ramp_sweep`, README), where the largest distance is 1.69 V at 30 us. Slower ramps, and other ramp times in the other orders, were not run. Ramps faster than about 5 us take the high input gate more than 1.95 V behind vhigh (listed below). At slow the edge runs at -20 C (6.85 ns) and at 85 C (8.54 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
+"Extracted" means the four drawn blocks above from their layouts, with the bias generator as a schematic. The power-up rows cover 10 us ramps in the orders named. The clamp rails were also run at fast with vhigh ramping last over 1 to 100 us (`make ramp_sweep`, README), where the largest distance is 1.69 V at 30 us. Slower ramps, and other ramp times in the other orders, were not run. Ramps faster than about 5 us take the high input gate more than 1.95 V behind vhigh (listed below). At slow the edge runs at -20 C (6.90 ns) and at 85 C (8.58 ns), the two temperatures that the specification names. The power row is set at the typical corner only. Rows marked (project) are the project's own, from `signoff/zanthra.toml`.
 
-HD2 is taken over a rectangular window of exactly four periods (800 ns) that starts at the first sink-off edge, the start of the first high segment, after the 30 ns opening mid segment. Windows started a few ns either side of it give figures several dB apart on the transistor waveform, so the window belongs with the figure.
+HD2 is taken over a rectangular window of exactly four periods (800 ns) that starts at the first sink-off edge, the start of the first high segment, after the 25 ns opening mid segment. Windows started a few ns either side of it give figures several dB apart on the transistor waveform, so the window belongs with the figure.
 
 The largest voltage across a MIM is that of the high coupler, which holds vhigh less the driver level. The kit's device documentation gives the MIM model's range as 0 to 5.0 V across the plates (MiM capacitor, spice model information). The technique of the specification, one MIM per shifted gate driven from the vdd domain, needs this, and no series pair of the two MIM layers brings both dielectrics under 5.0 V at 10.5 V. The sink and source couplers hold vmid, up to 5.25 V at fast. This is listed as open.
 
-At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal. At an earlier revision (high and low switches extracted, 624 um inputs) the model gave -26.5 to -28.3 dBc with the default 70 ns high and low segments at the crossings that the sweep ran: 9.5 V with 5.25 V at ss, -20 C and at tt, and 10.5 V with 4.75 V at ff, 85 C and at tt. Shorter segments missed the row. The sweep over every width setting is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep`, and it was not run again on this revision. With vhigh 9.5 V and vmid 5.25 V at 85 C the default setting misses the row, in the model and in the transistor burst, because hot switches add their own level and edge asymmetry to the rails' imbalance. The project's configuration `signoff/hd2_hot.toml` gives -25.77 dBc (model) and -25.71 dBc (transistors) at ff, 1.89 V, and -25.99 and -25.84 dBc at ss, 1.71 V, with the four blocks extracted.
+At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the rails alone make the high and low excursions unequal, and the hot switches add their own level and edge asymmetry at the narrow one. The default 75 ns high and low segments give this imbalance less weight than shorter ones. With vhigh 9.5 V and vmid 5.25 V at 85 C and the four blocks extracted, `signoff/hd2_hot.toml` gives -27.09 and -26.99 dBc at ff, 1.89 V, -27.22 and -27.13 dBc at ff, 1.71 V, and -27.32 and -27.11 dBc at ss, 1.71 V (model, then transistors, CI run of revision 4db9929). The sweep over every width setting at ten crossings is in [HD2 at the rail crossings](hd2_sweep.md), from `make hd2_sweep` (model, schematic). There the default setting meets the row at every crossing, by 1.1 dB at worst, and the earlier 70 ns default misses at the four hot narrow crossings. Shorter high and low segments miss the row (listed below).
 
 ## Curves
 
@@ -134,7 +134,7 @@ At the rail crossings (vhigh 9.5 V with vmid 5.25 V, and 10.5 V with 4.75 V) the
 
 ![Start-up](datasheet_startup.png)
 
-The curves are drawn by `scripts/plot_datasheet.py` from the rawfiles of `make plots`, which runs the burst at tt, slow (-20 C) and fast (85 C) and start-up at tt. The curves on this page were drawn from the rawfiles of the sign-off run of this revision, which runs the same benches at the same corners, with the four drawn blocks extracted and the bias generator as a schematic. The edges are those of the fourth period, each aligned to the 50% point of the enable that makes it.
+The curves are drawn by `scripts/plot_datasheet.py` from the rawfiles of `make plots`, which runs the burst at tt, slow (-20 C) and fast (85 C) and start-up at tt. The curves on this page were drawn from the rawfiles of the clean-clone sign-off run of revision 4db9929, which runs the same benches at the same corners, with the four drawn blocks extracted and the bias generator as a schematic. The edges are those of the fourth period, each aligned to the 50% point of the enable that makes it.
 
 ## Sequencer
 
@@ -149,7 +149,7 @@ The sequencer is `rtl/tx_sequencer.sv`. The same file runs inside the analog ben
 | recharge low ahead of the first edge | fixed | 200 ns |
 | closing mid hold | fixed | 3 us |
 
-A 5 MHz burst needs the high and low segment and the mid segment to add up to 100 ns. Settings are taken when a burst starts. A start while a burst runs is ignored. A reset during a burst drops every enable and raises `recharge` on the same clock, so it does not keep the one-clock order that the end of a burst keeps. The reset cases of `make crossings` apply it at eight phases of the fourth period at slow and fast, and every rating is met there (schematic).
+A 5 MHz burst needs the high and low segment and the mid segment to add up to 100 ns. The mid segment must also hold its level after the dead time. At the default segments a 5 or 10 ns dead time reaches every plateau at slow and 85 C, but 15 ns and the 20 ns that codes 4 and 5 both give do not (listed below). A longer dead time needs a longer mid segment, and shorter high and low segments miss HD2 at the rail crossings. Settings are taken when a burst starts. A start while a burst runs is ignored. A reset during a burst drops every enable and raises `recharge` on the same clock, so it does not keep the one-clock order that the end of a burst keeps. The reset cases of `make crossings` apply it at eight phases of the fourth period at slow and fast, and every rating is met there (schematic).
 
 ## Layout
 
@@ -177,7 +177,7 @@ Every block is drawn by its own script in `layout/`, and the figures come from `
 - The noise of the clocked circuit. ngspice has no periodic noise analysis and its devices are silent in transient, and no estimate from `.noise` has been made.
 - The bias generator after extraction inside the whole pulser's sign-off run. Its drawn well junctions are in the pulser netlist, and outside CI the pulser's start-up with all five leaves extracted was run at tt, slow and fast and its burst at tt (README, drawn blocks).
 - Wire resistance, except in the single runs of the high, low and mid switches' step benches and the recharge shifter's ramp recorded in doc/layout_notes.md. The bias generator's run with wire resistance did not finish.
-- The model's HD2 has been compared with the transistors at tt only.
+- The model's HD2 has been compared with the transistors at tt in the sign-off run, at the three hot narrow crossings of `signoff/hd2_hot.toml` and at five rail crossings of `make hd2_sweep` (schematic), and nowhere else.
 
 ## Unmet figures
 
@@ -187,11 +187,11 @@ Every row of the specification is met at tt, slow and fast in the sign-off run. 
 |---|---|---|---|---|
 | charge per transition (goal of the project) | 1.352 pC at fast | at most 1.35 pC | burst, extracted | the 528 um input pfet's gate node swung through the MIM |
 | largest voltage across a MIM | 8.8 V at fast (high coupler) | kit documentation: 0 to 5.0 V | burst, extracted | one MIM per shifted gate holds vhigh less the driver level, as the technique of the specification needs |
-| entering skew (high rise less low fall, 50% delay) | 0.92 ns at slow, -20 C | within 0.5 ns (architecture budget) | burst, extracted | the PMOS input gate swings only about 0.95 vdd, so its current does not track temperature as the NMOS path does |
+| entering skew (high rise less low fall, 50% delay) | 0.89 ns at slow, -20 C | within 0.5 ns (architecture budget) | burst, extracted | the PMOS input gate swings only about 0.95 vdd, so its current does not track temperature as the NMOS path does |
 | clamp-rail excursion over a burst | 141 mV | within 50 mV (architecture budget) | rails bench, eight periods, schematic, earlier revision | the class-A bias followers run in subthreshold |
 | clamp offset in the pulser | 1.401 V (clamp_low, fast) | 1.2 to 1.35 V (architecture budget) | startup, extracted | the off switches' leakage loads the class-A followers |
-| HD2 at the rail crossings with high and low segments below 70 ns | -25.2 dBc at 65 ns, -16.9 dBc at 10 ns | at most -26 dBc | `make hd2_sweep`, model, earlier revision | the unequal excursions weigh more in shorter segments |
+| HD2 at the rail crossings with high and low segments below 75 ns | -25.8 dBc at 70 ns (ff, 85 C, 9.5 V and 5.25 V), -15.6 dBc at 10 ns (ss, -20 C, 9.5 V and 5.25 V) | at most -26 dBc | `make hd2_sweep`, model, schematic | the unequal excursions weigh more in shorter segments |
+| plateaus with dead times of 15 ns and more at the default segments | 14 of 16 at 15 ns, 8 of 16 at code 5 (20 ns), slow, 85 C | 16 | burst with its dead time edited, extracted | the mid switch turns on 10 or 5 ns before its 25 ns segment ends |
 | high input gate behind vhigh during a fast vhigh ramp | 2.83 V (1 us ramp), 2.78 V (1 us return after a loss), fast | at most 1.95 V | bias_ramp and `make ramp_sweep`, bias generator extracted, high switch schematic | the charge pfet slews the high coupler for 10 us ramps |
-| HD2 with vhigh 9.5 V and vmid 5.25 V at 85 C, default 70 ns segments | -25.77 dBc (model) and -25.71 dBc (transistors) at ff, 1.89 V | at most -26 dBc | agreement bench of `signoff/hd2_hot.toml`, model and extracted | the switches' own level and edge asymmetry when hot adds to the rails' imbalance |
 
-The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.29 dBc, model) in the fault stage of the run of revision 0ff0a7a, and the run of 5ad64a0 catches it again.
+The skew and clamp figures are budgets of the architecture, not rows of the specification. The HD2 row is met with them at every corner. The planted fault of the HD2 row (a source MIM at a tenth of its size) fails the row at slow (-22.38 dBc, model) in the fault stage of the run of revision 4db9929.

@@ -49,7 +49,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 - **Logic overshoot at the enable pins.** The benches drove the pins through a hand-made two-inverter buffer with 100 ohm, whose gate-drain overlap kicked each pin about 60 to 70 mV above vdd at the start of a falling edge. At ff, -20 C and the highest rails the sink and low drivers' first stages saw 1.961 and 1.955 V. Every bench now drives the pins through the cell that the routed sequencer places at each output (sky130_fd_sc_hd__clkdlybuf4s15_1, from the kit's netlist) with the routed port wire from the flow's extraction and a 10 fF estimate for the wiring between the blocks. Each logic input of the IP also has an RC of about 6 kohm and 20 to 55 fF ahead of its first stage (about 0.3 ns), so an overshoot of the pin does not reach a thin gate. The burst at ff, -20 C (schematic) now gives 1.902 V.
 
 - **Switches too weak.** The first cut was sized for 35 mA at tt with 1 V of overdrive, but the overdrive at slow is Vc less the replica margin and the input drop, about 0.55 to 0.7 V. The high rise took 14.6 ns at slow and -20 C and 18.3 ns at slow and 85 C with the real bias. The PMOS cascodes went from 600 to 1200 um, the NMOS cascodes from 300 to 500 um, the input pfets from 240 to 624 um and the input nfets from 96 to 162 um, with the MIM couplers at 7.4 pF and the blocking diodes scaled with their cascodes. Each switch now peaks at 31.6 to 35.8 mA at slow and 85 C, and the slowest edge is 7.8 ns.
-- **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way. With the 528 um high input and the sequencer's output cells, the sign-off burst gives 0.92 ns at slow and -20 C, 0.48 ns at tt and -0.21 ns at fast.
+- **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way. With the 528 um high input, the sequencer's output cells and the 75 and 25 ns default segments, the sign-off burst gives 0.89 ns at slow and -20 C, 0.47 ns at tt and -0.20 ns at fast.
 - **Enable pin overshoot at fast and cold (open).** At ff, -20 C, 1.89 V and the highest rails (`make crossings`, fast_cold_high) the sink and low drivers' first-stage nfets see 1.961 and 1.955 V. The enable pin goes 71 mV above vdd for about 30 ps at the start of its falling edge, while the first stage's output is still at 0 V. The bump comes from the gate-drain coupling of the logic buffer's output stage, and the small first stage loads the pin too lightly to absorb it. Extra pin capacitance would filter it but would move charge onto the logic's supply, so nothing is changed yet and the case is listed as pending.
 - **Enable edges kick the driver's first stage above vdd.** The enable edge couples through the first stage of each driver and pushed the sink driver's first-stage output to 1.951 V at ff. A stronger first stage made it worse (1.97 V), because its coupling grows with it. A larger second stage loads that node and brought it to 1.925 V. The low driver reached 1.948 V and has 50 fF of MIM on its first-stage output instead, so its delay is kept.
 - **Arm gate of the recharge shifter.** When `recharge` rose at the end of the burst, arm_stack went to 2.028 V at ff (vdd + 0.14 V) through the gate overlap of the series pfet, and off_enable to 1.98 V. Both nodes now carry 0.13 pF of MIM to their own rails.
@@ -98,7 +98,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 ## HD2 at the rail crossings
 
-- **Hot switches at the narrow crossing (open).** With vhigh 9.5 V and vmid 5.25 V the rails alone give -26.4 dBc with the default 70 ns segments. At 85 C the switches' own level and edge asymmetry adds to that, and `signoff/hd2_hot.toml` gives -25.77 dBc from the model and -25.71 dBc from the transistor burst at ff, 1.89 V, and -25.99 and -25.84 dBc at ss, 1.71 V. In the model fitted at ff the making-edge delays of the high and low switches are 3.35 and 4.33 ns. `make hd2_sweep` had run this crossing only at ss, -20 C and at tt, so the miss was not seen. Not mended yet.
+- **Hot switches at the narrow crossing.** With vhigh 9.5 V and vmid 5.25 V the rails alone give -26.4 dBc with 70 ns high and low segments. At 85 C the switches' own level and edge asymmetry added to that, and `signoff/hd2_hot.toml` gave -25.77 dBc from the model and -25.71 dBc from the transistor burst at ff, 1.89 V, and -25.99 and -25.84 dBc at ss, 1.71 V (four blocks extracted, revision 6965b9c). In the model fitted at ff the high switch's making edge led the low switch's by about 1 ns (3.35 against 4.33 ns), which lengthens the positive half pulse, whose excursion is already the smaller. `make hd2_sweep` had run this crossing only at ss, -20 C and at tt, so the miss was not seen. The default setting is now 75 ns high and low and 25 ns mid, which keeps the 200 ns period and gives the imbalance less weight. In the CI run of revision 4db9929 hd2_hot gives -27.09 and -26.99 dBc at ff, 1.89 V, -27.22 and -27.13 dBc at ff, 1.71 V, and -27.32 and -27.11 dBc at ss, 1.71 V (model, then transistors), and `make hd2_sweep` on the same revision gives -27.1 dBc or better at all ten crossings (model, schematic). The shorter mid segment costs dead time. The sequencer keeps the dead time one clock under the 25 ns mid segment, so codes 4 and 5 both give 20 ns, and a burst at slow and 85 C (four blocks extracted, the bench's dead time edited) reached 8 of 16 plateaus with code 5, 14 of 16 with code 3 and 16 of 16 with code 2. By the same count the 70 and 30 ns setting left 5 and 10 ns of drive at codes 5 and 4 (not run). The longer codes are listed in `signoff/pending`. At tt, where vhigh is twice vmid, the model's HD2 moved from -52.15 to -51.44 dBc, against -54.17 dBc from the transistors now, so the agreement row went from 2.10 to 2.72 dB against its 3 dB (CI runs of 5ad64a0 and 4db9929).
 
 ## Sequencer and flow
 
