@@ -69,7 +69,7 @@ ramp_sweep: rtl layout
 # Outside CI. A run that fails is recorded in its log with the exit status, and the make goes on.
 # Release rawfiles are about 250 MB each and every figure is taken from them at once, so they are dropped.
 CROSSING_CORNERS := slow_cold,slow_hot,fast_cold_high,fast_hot_low,split_wide,split_narrow,slow_passives_low,fast_passives_high
-# the fourth period starts at 1143.5 ns: one pulse 12.5 ns into each eighth of it
+# the fourth period starts at 1138.5 ns: one pulse 17.5 ns into each eighth of it
 CROSSING_PHASES := 1.156e-6,1.181e-6,1.206e-6,1.231e-6,1.256e-6,1.281e-6,1.306e-6,1.331e-6
 CROSSING_SIM := signoff sim crossings/zanthra.toml --samples 0 -j 3
 

@@ -26,12 +26,12 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A diode-connected g5v0d10v5 blocking diode sees 5.75 V gate-source, and a p+/n-well diode sends most of the source current to the substrate through its vertical PNP.
      - Thick-oxide Vgs, function on silicon, latch-up
      - Gate-shorted nfet_g5v0d10v5 in its own deep n-well, with gate, source, p-well and deep n-well on the anode. It blocks on its drain-source rating.
-     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``), at fast in CI and at both rail crossings in ``make crossings`` (doc/crossings.md, schematic). Vgs is 0 while a diode blocks and at most 1.32 V (its forward drop, taken from the conducting side) while it conducts, and Vds reaches 5.75 V at the wide rail split. Reverse recovery is not modelled by the PDK and is not simulated. With the mid switch extracted its devices carry Magic's names, so the burst no longer prints the two diode figures; the thick-oxide rows still hold every g5v0d10v5 device, the diodes included.
+     - ``burst`` prints each diode's Vgs and Vds (``sink_diode_*``, ``source_diode_*``), at fast in CI and at both rail crossings in ``make crossings`` (doc/crossings.md, schematic). Vgs is 0 while a diode blocks and at most 1.49 V (its forward drop, taken from the conducting side, sink diode at fast_cold_high) while it conducts, and Vds reaches 5.72 V at the wide rail split (revision 4db9929). Reverse recovery is not modelled by the PDK and is not simulated. With the mid switch extracted its devices carry Magic's names, so the burst no longer prints the two diode figures; the thick-oxide rows still hold every g5v0d10v5 device, the diodes included.
    * - F4
      - Releasing the load after a short closing segment lets it ring up to 3.9 V beyond a rail, and the clamp pfet of the low switch then sees 2.05 to 2.2 V.
      - Thin-oxide stress, latch-up
      - Every burst and every abort end with a 3 us closing mid hold. The clamp offset stays near 1.3 V.
-     - ``burst`` runs the hold and a 2 us tail, with the stress figures over the whole run. ``make crossings`` runs an abort and a sequencer reset at eight phases of the fourth period at slow and fast (``release`` bench, schematic, doc/crossings.md). After a reset the output went at most 0.81 V beyond a rail and the worst 1.8 V device saw 1.923 V.
+     - ``burst`` runs the hold and a 2 us tail, with the stress figures over the whole run. ``make crossings`` runs an abort and a sequencer reset at eight phases of the fourth period at slow and fast (``release`` bench, schematic, doc/crossings.md). After a reset the output went at most 0.80 V beyond a rail and the worst 1.8 V device saw 1.917 V (revision 4db9929).
    * - F5
      - Rails ramping together leave the high gate of the level shifter unprotected for 3 to 5 us, and 9.5 V source-to-gate if vhigh comes first.
      - Start-up stress, latch-up
@@ -46,7 +46,7 @@ The plan was reviewed before any design work, and again after the first-cut swit
      - A recharge ending inside the shifter's release time pulls back the first edge, and the gate overshoots its rail by up to 0.6 V.
      - Thin-oxide stress
      - At least 200 ns from the fall of ``recharge`` to the first edge (the sequencer waits 40 clocks).
-     - ``burst`` stress figures. ``make crossings`` holds every enable on for 100 us at fast and 85 C and then releases it (``droop_hold``, schematic): the gates drift at most 2.3 mV and land at most 33 mV beyond their rail. The ``sequencer`` bench checks in every burst that ``recharge`` falls at least 40 clocks (200 ns) before the first enable edge.
+     - ``burst`` stress figures. ``make crossings`` holds every enable on for 100 us at fast and 85 C and then releases it (``droop_hold``, schematic): the gates drift at most 2.4 mV and land at most 32 mV beyond their rail (revision 4db9929). The ``sequencer`` bench checks in every burst that ``recharge`` falls at least 40 clocks (200 ns) before the first enable edge.
    * - F8
      - Unequal rails and PMOS/NMOS edge skew each cost several dB of HD2, so the budget was short at the rail crossings and at the fast corner.
      - HD2 at rail crossings and at fast

@@ -139,7 +139,7 @@ The plots are drawn from the GDS by `scripts/plot_layout.py` (`make layout_plots
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at eight crossings of process, supply, temperature, rails and passives, and an abort, a reset and a 100 us hold at slow and fast. It takes about 28 minutes on three cores and is not part of CI. The results, with their one miss, are in `doc/crossings.md`.
+`make crossings` runs each block's shortest bench at eight crossings of process, supply, temperature, rails and passives, and an abort, a reset and a 100 us hold at slow and fast. It takes about 22 minutes on three cores and is not part of CI. On revision 4db9929 every crossing met every row that applies to it (`doc/crossings.md`).
 
 ### HD2 at the rail crossings
 

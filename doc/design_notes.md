@@ -50,7 +50,7 @@ Each failure met while building the pulser is kept here with its cause and its f
 
 - **Switches too weak.** The first cut was sized for 35 mA at tt with 1 V of overdrive, but the overdrive at slow is Vc less the replica margin and the input drop, about 0.55 to 0.7 V. The high rise took 14.6 ns at slow and -20 C and 18.3 ns at slow and 85 C with the real bias. The PMOS cascodes went from 600 to 1200 um, the NMOS cascodes from 300 to 500 um, the input pfets from 240 to 624 um and the input nfets from 96 to 162 um, with the MIM couplers at 7.4 pF and the blocking diodes scaled with their cascodes. Each switch now peaks at 31.6 to 35.8 mA at slow and 85 C, and the slowest edge is 7.8 ns.
 - **Entering skew changes sign with temperature (open).** The level-shifted gate of a PMOS input swings only about 0.95 vdd, so that device stays near its threshold and its current hardly changes with corner or temperature, while the NMOS path follows mobility. From slow and -20 C to fast and 85 C the PMOS current ratio is 0.78 and the NMOS ratio 1.04, and the entering skew goes from +0.75 ns to -0.55 ns. A wider pfet would help, but the 624 um input already draws 1.27 pC per transition at fast against the 1.5 pC limit, and the thin drivers' delays across corners have the wrong shape to cancel it. A gate swing above vdd for the PMOS inputs is the remaining way. With the 528 um high input, the sequencer's output cells and the 75 and 25 ns default segments, the sign-off burst gives 0.89 ns at slow and -20 C, 0.47 ns at tt and -0.20 ns at fast.
-- **Enable pin overshoot at fast and cold (open).** At ff, -20 C, 1.89 V and the highest rails (`make crossings`, fast_cold_high) the sink and low drivers' first-stage nfets see 1.961 and 1.955 V. The enable pin goes 71 mV above vdd for about 30 ps at the start of its falling edge, while the first stage's output is still at 0 V. The bump comes from the gate-drain coupling of the logic buffer's output stage, and the small first stage loads the pin too lightly to absorb it. Extra pin capacitance would filter it but would move charge onto the logic's supply, so nothing is changed yet and the case is listed as pending.
+- **Enable pin overshoot at fast and cold.** At ff, -20 C, 1.89 V and the highest rails (`make crossings`, fast_cold_high) the sink and low drivers' first-stage nfets see 1.961 and 1.955 V. The enable pin goes 71 mV above vdd for about 30 ps at the start of its falling edge, while the first stage's output is still at 0 V. The bump comes from the gate-drain coupling of the logic buffer's output stage, and the small first stage loads the pin too lightly to absorb it. Extra pin capacitance would filter it but would move charge onto the logic's supply. The pins are now driven through the sequencer's own output cells with an RC ahead of each first stage, and on revision 4db9929 the same crossing gives 1.901 V (`make crossings`, schematic) and 1.900 V in CI with the drawn blocks extracted (thin_oxide_stress_fast_cold).
 - **Enable edges kick the driver's first stage above vdd.** The enable edge couples through the first stage of each driver and pushed the sink driver's first-stage output to 1.951 V at ff. A stronger first stage made it worse (1.97 V), because its coupling grows with it. A larger second stage loads that node and brought it to 1.925 V. The low driver reached 1.948 V and has 50 fF of MIM on its first-stage output instead, so its delay is kept.
 - **Arm gate of the recharge shifter.** When `recharge` rose at the end of the burst, arm_stack went to 2.028 V at ff (vdd + 0.14 V) through the gate overlap of the series pfet, and off_enable to 1.98 V. Both nodes now carry 0.13 pF of MIM to their own rails.
 - **Wide thick devices.** The pfet_g5v0d10v5 model covers widths up to 1010 um. Through the PDK's start-up settings (ngbehavior=hsa) the model is chosen per finger, so W=1200 with 60 fingers is read correctly. A deck run without those settings finds no model.
