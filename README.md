@@ -91,7 +91,7 @@ The plot is drawn by `scripts/plot_burst.py` from the rawfile of the tt burst of
 
 All five blocks are drawn by one klayout.db script each (`layout/`, run by `make layout` into `build/gds/`), sharing the layer table and drawing primitives of `layout/drawing.py`. Each block has its own configuration of kind analog, whose bench runs the block alone: one 5 V step into the piezo load for each switch (sink and source steps for the mid switch), and the charge gates through a 10 us rail ramp for the recharge shifter. The bias generator's configuration holds each rail's offset and settling after power-up, the phase margin of its three helper loops, and, with the high switch as its load, each clamp rail's distance from its reference rail while vdd, then vmid, then vhigh ramp over 10 us, each settled before the next, and while vhigh is lost for 30 us and returns over 1 us (`bias_ramp`, at tt, slow, fast and ff at -20 C). The whole-pulser benches of `signoff/zanthra.toml` simulate the three switch blocks and the recharge shifter extracted (Magic, capacitance only), and the bias generator from its schematic with its drawn well junctions (`cascode_bias_wells` in `circuits/pulser.spice`). The bias generator's extraction has 922 devices against about 150 instances in its schematic, because every finger becomes a device. A burst at tt with all five leaves extracted took 32.8 minutes of ngspice analysis against 13.7 minutes with four, each beside two or three other runs, so the corners and mismatch samples of the burst would take CI far past its time. This is listed in `signoff/pending`. The wiring between the blocks is still an estimate in `circuits/pulser.spice`, since the blocks are not placed together yet.
 
-`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner tt,slow,fast --samples 0 -j 3` on revision 89867e2. The tt burst came from `signoff sim offline/five_leaves.toml burst --corner tt --samples 0` on revision 0ff0a7a, with the junctions, the bench clock on one sharp analog node and the 2 ns step cap.
+`make five_leaves` runs the burst and start-up with all five leaves extracted, from `offline/five_leaves.toml`, outside CI. The start-up figures below come from `signoff sim offline/five_leaves.toml startup --corner tt,slow,fast --samples 0 -j 3` on revision 89867e2. The tt burst came from `signoff sim offline/five_leaves.toml burst --corner tt --samples 0` on revision 0ff0a7a, with the earlier 70 ns and 30 ns segments, the junctions, the bench clock on one sharp analog node and the 2 ns step cap.
 
 | figure (bench), five leaves extracted | limit | tt | slow | fast |
 |---|---|---|---|---|
