@@ -99,7 +99,7 @@ crossings: rtl
 # HD2 AT THE RAIL CROSSINGS
 # Outside CI. The model bench runs at each rail crossing (schematic), then the model sweeps
 # the high and low width in 5 ns steps with the period held at 200 ns. The transistor burst
-# runs beside the model at the crossings that hd2_hot does not hold.
+# runs beside the model at five crossings that hd2_hot does not hold.
 SWEEP_CORNERS := split_wide,split_narrow,tt_wide,tt_narrow,hot_narrow_fast,hot_narrow_fast_low,hot_narrow_slow,hot_narrow_tt,cold_wide_slow,cold_wide_fast
 AGREEMENT_CORNERS := split_wide,split_narrow,hot_narrow_tt,cold_wide_slow,cold_wide_fast
 
